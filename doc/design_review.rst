@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more with the same brief after the fixes. A second, separate reading of the revised plan added cases 15 to 17. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The follower gain (about 0.96) shrank the signal against exact ladder taps, so +31.5 LSB arrived as 30.2 LSB and code 63 never appeared.
+     - serious
+     - Every tap pair reaches its slice through two reference followers of the signal follower's cell at the same current density, so gain and level shift are common to signal and reference.
+     - ancsub:spec:staircase_tt, ancsub:spec:staircase (end codes); th_thd prints follower_gain
+   * - 2
+     - The signal followers' mismatch was trimmed in one swap state and doubled in the other, so code 0 went missing from about 1 mV of follower mismatch.
+     - serious
+     - During calibration the fine lines are tied, so the fine trims never see the follower mismatch. It stays a uniform converter offset, held only in the coarse trims.
+     - ancsub:spec:staircase, ancsub:spec:missing_codes (with mismatch); model_bench for the model's share
+   * - 3
+     - The ±16 LSB coarse slices saw ±200 mV during calibration, so their searches railed and code 44 or 19 went missing in most runs.
+     - serious
+     - Every coarse MUX has a VRCM state, used during calibration.
+     - ancsub:spec:missing_codes; the adc bench prints railed_trims, the number of trim codes found at 0 or 63
+   * - 4
+     - A trim set at zero input did not hold at the top threshold, because a degenerated pair loses gain at 0.41 V.
+     - serious
+     - Stage 1 compares signal and reference pairs at one common mode, so both sit near balance at every threshold.
+     - ancsub:spec:residual_offset (trip points at -2, 0, 16, 17 and 33 LSB)
+   * - 5
+     - With wide degeneration the low half tail of a fine slice collapsed at ss_cold and at ff_hot.
+     - serious
+     - No wide degeneration. The pair sources stay at the common mode less VGS.
+     - ancsub:spec:staircase at ss_cold and ff_hot; the corner-crossing runs
+   * - 6
+     - Stage 1 gain near 0.5 made the raw offset about 14 mV, railed the trim in 3.6% of slices and gave a 0.46-step DAC error at the major carry.
+     - serious
+     - Matched stage 1 with more gain and a small trim resistor, both stages reset together, every DAC step within 0.5 step at 3 sigma.
+     - ancsub:spec:raw_offset, ancsub:spec:residual_offset; slice_offset prints the largest DAC step error
+   * - 7
+     - PMOS MUX switches at the lowest tap had 0.05 V of overdrive at ss_cold.
+     - minor
+     - The ladder sits at the input level and the MUX uses NMOS switches that drive only follower gates.
+     - slice_offset at ss_cold (trip point at 33 LSB uses the top tap); the corner-crossing runs
+   * - 8
+     - Calibration at power-up ran at an undefined common mode with the hold nodes near 0 V.
+     - serious
+     - The T/H keeps sampling during calibration and the hold capacitors are tied only during hold.
+     - startup bench; controller_calibration for the controller's reset test
+   * - 9
+     - A sign reversal near Nyquist overran P2 by up to 0.4 ns at ss_cold.
+     - serious
+     - Break-before-make swap with equalized fine lines, follower sized for the half swing, staircase that changes sign at almost every sample.
+     - ancsub:spec:staircase; model_bench for SNDR near Nyquist
+   * - 10
+     - Clock edges met at the sampling instant, the fine clock had a gap, and 64 search steps of 16 decisions used all 1024 cycles.
+     - minor
+     - Fine latch clock from one counter output, sampling 0.1 ns before the fine reset, at most 40 search steps.
+     - ancsub:spec:staircase; flow for the hold slack; controller_calibration for the cycle count
+   * - 11
+     - CI would have taken about 120 minutes.
+     - serious
+     - One transient per adc run with the trim search inside it, long rows first, short benches for faults, capacitance-only extraction.
+     - CI wall time in the README
+   * - 12
+     - Comparing each signal line with the reference line of its own polarity needed -0.05 V of tail headroom at ss_cold.
+     - serious
+     - Differential difference stage with identical signal and reference pairs at one common mode, long-channel pairs in weak inversion, headroom budgeted at the top threshold.
+     - ancsub:spec:staircase at ss_cold; ancsub:spec:residual_offset at 33 LSB; doc/notes/device-table.md
+   * - 13
+     - The order 0, 63, 1, 62 changed sub-range only once, so reference follower settling after a MUX change was hardly tested.
+     - serious (verification)
+     - Staircase order 0, 47, 1, 46 … 15, 32, 63, 16 … 48, 31.
+     - ancsub:spec:staircase; tests/test_staircase.py checks the order
+   * - 14
+     - Coarse preamplifiers reset in P2 while their latches fired at P2 + 0.4 ns.
+     - minor
+     - Coarse slices reset in P1 and amplify from P2. Fine slices reset in P2.
+     - ancsub:spec:staircase
+   * - 15
+     - The trim direction was not defined. A controller that decrements on a 1 drives a transistor DAC whose higher code raises the trip point to code 0.
+     - serious
+     - A higher code raises the trip point, and every search keeps or increments a step when the slice reads 1 at zero input. The trim DAC and the bench-side search follow this. The controller's own search is not built yet.
+     - adc bench (its in-transient search trims the transistor slices); controller_calibration for a run of the controller's search on a transistor slice
+   * - 16
+     - With a signal present during calibration, the coarse latches fired before the tied hold nodes and the lines had settled, and the error was trimmed into the coarse slices.
+     - serious
+     - With CAL high the coarse latches fire in P4 together with the fine ones. The adc bench runs its search with a full-scale negative DC input.
+     - adc bench (search under a -0.4 V input); ancsub:spec:missing_codes
+   * - 17
+     - The gain mismatch between the signal and reference paths (followers, degeneration resistors, tail currents) is not trimmed at zero input and was missing from the offset budget.
+     - serious
+     - Not yet fixed. The terms are to be budgeted as one signal-to-reference gain error and confirmed by a longer recorded seed sweep.
+     - gain_mismatch_budget (pending); ancsub:spec:residual_offset at 33 LSB with 8 seeds a corner

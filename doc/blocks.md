@@ -1,0 +1,35 @@
+# Ancsub blocks and their pins
+
+Every block is one subcircuit in design/NAME.sp, with lower-case pin names in the order below. All logic inside the analog blocks runs from VDDA; the clock generator runs from VDDD. Both supplies sit at the same level at every corner ({vdd} and {vddd} in the benches).
+
+| Block | Pins, in order | Notes |
+|---|---|---|
+| bias | ibias vbn vbp vdda vss | 20 µA flows into ibias. vbn is the gate of an NMOS mirror whose reference is sg13_lv_nmos l=1u at 1.25 µA per square (w=4u carries 5 µA). vbp is the gate of a PMOS mirror, sg13_lv_pmos l=1u at 1.25 µA per square (w=8u carries 10 µA from VDDA). Users scale w at l=1u. |
+| bootstrap | in gate ck vdda vss | gate follows in + VDDA while ck is high and is pulled to vss while ck is low |
+| th | vinp vinn holdp holdn p1 cal vdda vss | tracks while p1 is high; with cal high the two hold nodes are tied while p1 is low |
+| follower | in out vbp vdda vss, params: m | PMOS source follower with its body on its source; m=16 for the signal lines (480 µA), m=1 for a reference follower (30 µA) |
+| swap | inp inn finep finen sign swen cal vdda vss | swen low: all four switches open, finep and finen tied. swen high and sign high: straight; sign low: crossed. cal high: only inp to finep conducts and the fine lines stay tied |
+| ladder | vrefp vrefn t1 … t65 vss | 66 rppd segments of 6.25 mV; t0 = vrefn, t33 = VRCM, t66 = vrefp |
+| refmux | tap0p tap0n tap1p tap1n vrcm c0 c2 cal refp refn vdda vss | refp/refn = tap1 pair when b = c2 or not c0, else tap0 pair; vrcm on both when cal is high. A coarse slice ties c0 to vdda and c2 to vss |
+| preamp | sigp sign refp refn outp outn trima trimb rst vbn vdda vss | differential difference stage 1 and plain stage 2, both outputs shorted while rst is high. trima and trimb are the sources of the signal pair, fed by the trim DAC |
+| trimdac | d0 d1 d2 d3 d4 d5 outa outb vbn vdda vss | 6-bit binary current DAC, d5 the MSB, mid-code 32. A higher code raises the slice's trip point |
+| strongarm | inp inn outp outn clk vdda vss | evaluates while clk is high, both outputs high while it is low |
+| srlatch | sb rb q qb vdda vss | NAND latch with active-low set and reset |
+| slice (not a listed cell) | sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q vbn vdda vss | q is high when v(sigp) − v(sign) > v(refp) − v(refn) at the clk edge |
+| clockgen | clk4x cal p1 p2 p3 p4 ckc ckf swen ckd vddd vss | see below |
+| ancsub (top) | vinp vinn vrefp vrefn clk4x ibias cal trim_c0[5:0] … trim_f19[5:0] c0 c1 c2 f0 … f19 ckd vdda vddd vss | trim bits are listed lowest bit first for each slice |
+
+## Clock phases
+
+| Signal | High during |
+|---|---|
+| p1 | track, 1.25 ns, ending about 0.1 ns before ckf falls |
+| p2, p3, p4 | the next three quarters of the 5 ns sample period, non-overlapping |
+| ckf | p4 and the following p1, one counter output without a gap (fine latches) |
+| ckc | from p2 + 0.4 ns to the end of p3 (coarse latches); with cal high, p4 only |
+| swen | from about p2 + 0.6 ns, after the coarse decision, until p1 rises |
+| ckd | the rising edge of p2 (controller register clock) |
+
+## Thermometer outputs
+
+Coarse slices c0, c1 and c2 compare the straight held signal x = VINP − VINN with −16, 0 and +16 LSB (1 LSB = 12.5 mV). Fine slice fk, k = 0 … 19, compares the folded signal with B + k − 2 LSB, where B is 16 when b = c2 or not c0. Every output is high when its input is above its threshold.
