@@ -2,7 +2,7 @@
 
 import bisect
 
-CODES = 64
+from linearity import CODES, code_centre
 
 
 def order():
@@ -16,7 +16,7 @@ def centre(code):
     """Differential input of a code centre, in LSB."""
     if not 0 <= code < CODES:
         raise ValueError(f"code {code} outside 0..{CODES - 1}")
-    return code - (CODES - 1) / 2
+    return code_centre(code)
 
 
 def rising_edges(times, values, threshold):

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -16,16 +18,25 @@ import staircase  # noqa: E402
 LSB = 0.0125
 PERIOD = 5e-9
 INPUT_CM = 0.21
+SEARCH_INPUT = -0.4
 SLICES = ["c0", "c1", "c2"] + [f"f{k}" for k in range(20)]
+TRIMS = [f"trim_{name}_{bit}" for name in SLICES for bit in range(6)]
 
-# start-up, search and staircase times
-RESET_END = 8e-9
-SEARCH_PERIODS = 24
-STAIR_START = 130e-9
-# Input steps land this long after a sampling instant, so each level has
-# most of the hold time and all of the next track phase to settle.
+# The counter starts in state 00 (p1) and steps on each rising clock edge, so
+# p1 falls about one clock-to-phase delay after every fourth edge.
+CLOCK_DELAY = 0.3e-9
+FIRST_EDGE = CLOCK_DELAY + 25e-12
+PHASE_DELAY = 0.15e-9
+RESET_END = 12e-9
+# The search takes 19 register edges after reset, about 105 ns; the first
+# staircase sample comes after CAL has fallen and the MUXes have settled.
+FIRST_STAIR_SAMPLE = 22
+# Input steps land this long after a sampling instant, so each level has most
+# of the hold time and all of the next track phase to settle.
 STEP_AFTER_SAMPLE = 1.5e-9
 STEP_EDGE = 0.1e-9
+SAMPLE_TOLERANCE = 0.8e-9
+WAVES = ["ckd", "cal", "xdut.p1", *[f"code{bit}" for bit in range(6)]]
 
 
 def fail(message):
@@ -43,39 +54,41 @@ def environment():
 
 def link_objects(folder):
     """ngspice lowers the case of sim_args paths, so each object is linked in under a plain name."""
-    links = {}
-    for name in ("encoder", "trim_search"):
+    for name in ("adc_logic",):
         built = ROOT / "build" / f"{name}.vvp"
         if not built.is_file():
             fail(f"{built} is missing; run make first")
         place = Path(folder, f"{name}.vvp")
         place.unlink(missing_ok=True)
         place.symlink_to(built)
-        links[name] = place.name
-    return links
 
 
-def input_pwl(first_sample, codes):
-    """Differential input: full-scale negative during the search, then one code centre a period.
+def nominal_sample(index):
+    """Sampling instant (p1 falling) of sample index, counted from the first."""
+    return FIRST_EDGE + index * PERIOD + PHASE_DELAY
 
-    first_sample is the sampling instant that takes the first staircase level."""
-    points = [(0.0, -0.4)]
-    level = -0.4
+
+def input_points(codes):
+    """Differential input in volts: full scale negative during the search, then one code centre a period."""
+    points = [(0.0, SEARCH_INPUT)]
+    level = SEARCH_INPUT
     for index, code in enumerate(codes):
-        start = first_sample - PERIOD + STEP_AFTER_SAMPLE + index * PERIOD
-        points += [(start, level), (start + STEP_EDGE, staircase.centre(code) * LSB)]
-        level = staircase.centre(code) * LSB
+        start = nominal_sample(FIRST_STAIR_SAMPLE + index - 1) + STEP_AFTER_SAMPLE
+        new = staircase.centre(code) * LSB
+        points += [(start, level), (start + STEP_EDGE, new)]
+        level = new
     return points
 
 
-def pwl_text(points, sign):
-    return " ".join(f"{time:.4e} {INPUT_CM + sign * value / 2:.6f}" for time, value in points)
+def pwl(points, sign):
+    return " ".join(f"{time:.5e} {INPUT_CM + sign * value / 2:.6f}" for time, value in points)
 
 
-def deck(env, links, points, stop):
-    trims = [f"trim_{slice}_{bit}" for slice in SLICES for bit in range(6)]
+def deck(env, points, stop, start):
     outputs = ["c0", "c1", "c2"] + [f"f{k}" for k in range(20)]
-    digital_in = ["ckd"] + outputs
+    logic_in = " ".join(f"d_{name}" for name in outputs) + " d_ckd d_resetn"
+    codes = " ".join(f"code{bit}" for bit in range(6))
+    digital_codes = " ".join(f"d_code{bit}" for bit in range(6))
     lines = [
         "* ancsub whole-converter staircase",
         f'.include "{env["SIGNOFF_HEADER"]}"',
@@ -92,59 +105,131 @@ def deck(env, links, points, stop):
         "ibias biassrc ibias 20u",
         "",
         "* 800 MHz clock and the input, each through 50 ohm",
-        "vclock clocksrc 0 pulse(0 {vddd} 0.3n 50p 50p 0.575n 1.25n)",
+        f"vclock clocksrc 0 pulse(0 {{vddd}} {CLOCK_DELAY:.3e} 50p 50p 0.575n 1.25n)",
         "rclock clocksrc clk4x 50",
-        f"vinp inpsrc 0 pwl({pwl_text(points, +1)})",
-        f"vinn innsrc 0 pwl({pwl_text(points, -1)})",
+        f"vinp inpsrc 0 pwl({pwl(points, +1)})",
+        f"vinn innsrc 0 pwl({pwl(points, -1)})",
         "rinp inpsrc vinp 50",
         "rinn innsrc vinn 50",
         "",
-        "xdut vinp vinn vrefp vrefn clk4x ibias cal " + " ".join(trims) + " " + " ".join(outputs) + " ckd vdda vddd 0 ancsub",
+        f"xdut vinp vinn vrefp vrefn clk4x ibias cal {' '.join(TRIMS)} {' '.join(outputs)} ckd vdda vddd 0 ancsub",
+        "* The TSPC counter has no DC solution, so it starts in state 00.",
+        ".ic v(xdut.xclock.a)=0 v(xdut.xclock.b)=0",
         "",
         "* controller inputs, 5 fF each",
-        *[f"cload{name} {name} 0 5f" for name in digital_in],
+        *[f"cin{name} {name} 0 5f" for name in outputs + ["ckd"]],
         "",
-        "* logic: the controller's encoder and the bench's trim search",
-        "vresetn resetnsrc 0 pwl(0 0 {:.3e} 0 {:.3e} {{vddd}})".format(RESET_END, RESET_END + 50e-12),
-        "abridgein [resetnsrc " + " ".join(digital_in) + "] [d_resetn " + " ".join(f"d_{name}" for name in digital_in) + "] tologic",
-        ".model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
-        "asearch [d_resetn " + " ".join(f"d_{name}" for name in digital_in) + "] [d_cal " + " ".join(f"d_{name}" for name in trims) + " d_done] search",
-        f'.model search d_cosim simulation="ivlng" sim_args=["./{links["trim_search"]}"]',
-        "abridgetrim [" + " ".join(f"d_{name}" for name in trims) + "] [" + " ".join(trims) + "] totrim",
+        "* logic: the controller's encoder and the bench's trim search, one co-simulation",
+        f"vresetn resetn 0 pwl(0 0 {RESET_END:.3e} 0 {RESET_END + 50e-12:.3e} {{vddd}})",
+        f"abridgein [{' '.join(outputs)} ckd resetn] [{logic_in}] tologic",
+        ".model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        f"alogic [{logic_in}] [d_cal {' '.join('d_' + name for name in TRIMS)} d_done {digital_codes}] logic",
+        '.model logic d_cosim(simulation="ivlng" sim_args=["./adc_logic.vvp"] delay=10p)',
+        f"abridgetrim [{' '.join('d_' + name for name in TRIMS)}] [{' '.join(TRIMS)}] totrim",
         ".model totrim dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)",
-        "abridgecal [d_cal d_done] [cal done] toclock",
+        f"abridgeclock [d_cal d_done {digital_codes}] [cal done {codes}] toclock",
         ".model toclock dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)",
-        "aencoder [" + " ".join(f"d_{name}" for name in digital_in) + "] [" + " ".join(f"d_code{bit}" for bit in range(6)) + "] encoder",
-        f'.model encoder d_cosim simulation="ivlng" sim_args=["./{links["encoder"]}"]',
-        "abridgecode [" + " ".join(f"d_code{bit}" for bit in range(6)) + "] [" + " ".join(f"code{bit}" for bit in range(6)) + "] toclock",
         "",
         ".control",
-        "set num_threads=1",
-        "save ckd cal done xdut.p1 i(vdda) " + " ".join(f"code{bit}" for bit in range(6)) + " " + " ".join(trims[:0]),
-        f"tran 5p {stop:.4e}",
-        f"meas tran idda avg i(vdda) from={STAIR_START:.4e} to={stop:.4e}",
-        "linearize ckd cal done xdut.p1 " + " ".join(f"code{bit}" for bit in range(6)),
-        "wrdata waves.txt ckd cal done xdut.p1 " + " ".join(f"code{bit}" for bit in range(6)),
+        f"save {' '.join(WAVES)} {' '.join(TRIMS)} i(vdda) i(vddd)",
+        f"tran 20p {stop:.5e}",
+        f"meas tran idda avg i(vdda) from={start:.5e} to={stop:.5e}",
+        f"meas tran iddd avg i(vddd) from={start:.5e} to={stop:.5e}",
+        f"wrdata trims.txt {' '.join(TRIMS)}",
+        "linearize",
+        f"wrdata waves.txt {' '.join(WAVES)}",
+        "rusage totiter traniter tranpoints",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def read_columns(path, names):
+    """wrdata writes a time column before every vector; keep the first time and the values."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as problem:
+        fail(f"can't read {path}: {problem}")
+    if data.shape[1] != 2 * len(names):
+        fail(f"{path} has {data.shape[1]} columns, not {2 * len(names)}")
+    return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+
+
+def measure(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    fail(f"the measure {name} failed")
+
+
+def conversions(time, waves, vdd, vddd, codes):
+    """(input in LSB, output code) of every staircase sample, from the saved waves."""
+    register_edges = staircase.rising_edges(time, waves["ckd"], vddd / 2)
+    instants = staircase.falling_edges(time, waves["xdut.p1"], vdd / 2)
+    cal_falls = staircase.falling_edges(time, waves["cal"], vddd / 2)
+    first = nominal_sample(FIRST_STAIR_SAMPLE)
+    if not cal_falls or cal_falls[0] > first - PERIOD:
+        raise ValueError(f"CAL did not fall a period before the staircase (falls at {cal_falls})")
+
+    taken = []
+    for index in range(len(codes)):
+        nominal = nominal_sample(FIRST_STAIR_SAMPLE + index)
+        near = [instant for instant in instants if abs(instant - nominal) < SAMPLE_TOLERANCE]
+        if len(near) != 1:
+            raise ValueError(f"no single sampling instant near {nominal * 1e9:.2f} ns; the clock phase is not the expected one")
+        taken.append(near[0])
+
+    def code_at(moment):
+        index = min(np.searchsorted(time, moment), len(time) - 1)
+        return sum(int(waves[f"code{bit}"][index] > vddd / 2) << bit for bit in range(6))
+
+    pairs = staircase.pair_codes(register_edges, taken, code_at)
+    if len(pairs) != len(codes):
+        raise ValueError(f"only {len(pairs)} of {len(codes)} conversions were registered")
+    return [(staircase.centre(code), found) for code, (_, found) in zip(codes, pairs)]
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    links = link_objects(folder)
+    link_objects(folder)
+    vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
+
     codes = staircase.order()
-    first_sample = STAIR_START + 0.2e-9
-    stop = first_sample + (len(codes) + 2) * PERIOD
-    Path(folder, "adc.sp").write_text(deck(env, links, input_pwl(first_sample, codes), stop))
-    done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, capture_output=True, text=True)
-    Path(folder, "adc.log").write_text(done.stdout + done.stderr)
+    first = nominal_sample(FIRST_STAIR_SAMPLE)
+    last = nominal_sample(FIRST_STAIR_SAMPLE + len(codes) - 1)
+    stop = last + 2.6 * PERIOD
+    points = input_points(codes)
+    Path(folder, "adc.sp").write_text(deck(env, points, stop, first))
+    with open(Path(folder, "adc.log"), "w") as output:
+        done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    log = Path(folder, "adc.log").read_text()
     if done.returncode:
         fail(f"ngspice exited with {done.returncode}; see adc.log")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"cpu_seconds = {cpu:.1f}")
+
+    time, waves = read_columns(Path(folder, "waves.txt"), WAVES)
+    try:
+        record = conversions(time, waves, vdd, vddd, codes)
+    except ValueError as problem:
+        fail(str(problem))
+    Path(folder, "staircase.txt").write_text("".join(f"{x:g} {code}\n" for x, code in record))
+
+    trims_time, trims = read_columns(Path(folder, "trims.txt"), TRIMS)
+    found = [sum((trims[f"trim_{name}_{bit}"][-1] > vdd / 2) << bit for bit in range(6)) for name in SLICES]
+
+    print("trim codes " + " ".join(f"{name}:{code}" for name, code in zip(SLICES, found)))
+    print("conversions " + " ".join(f"{x:g}:{code}" for x, code in record))
+    print(f"code_error_lsb = {linearity.end_point_error(record):.4f}")
+    print(f"missing_codes = {linearity.missing_codes(record)}")
+    print(f"vdda_power_mw = {-measure(log, 'idda') * vdd * 1e3:.4f}")
+    print(f"vddd_power_mw = {-measure(log, 'iddd') * vddd * 1e3:.4f}")
+    print(f"railed_trims = {sum(code in (0, 63) for code in found)}")
+    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

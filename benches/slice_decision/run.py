@@ -1,0 +1,35 @@
+"""slice_decision: the trimmed slice decides 1 mV about its trip point right
+after a full-scale input of the other sign."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
+from slicesim import LSB, SliceSession  # noqa: E402
+from slicetrim import trim, trip  # noqa: E402
+
+FULL_SCALE = 0.4
+MARGIN = 0.001
+
+
+def main():
+    session = SliceSession(os.environ["SIGNOFF_DIR"])
+    wrong = 0
+    try:
+        code = trim(session)
+        trips = {threshold: trip(session, threshold, threshold * LSB, 0.004, 7) for threshold in (0, 16)}
+        for threshold, point in trips.items():
+            for previous, x, expected in ((-FULL_SCALE, point + MARGIN, True), (FULL_SCALE, point - MARGIN, False)):
+                first, decision = session.dynamic(code, threshold, previous, x)
+                if first == expected or decision != expected:
+                    wrong += 1
+                print(f"decision at {x * 1e3:.2f} mV after {previous * 1e3:.0f} mV, threshold {threshold}: "
+                      f"{int(first)} then {int(decision)}")
+    finally:
+        session.close()
+    print(f"trim_code = {code}")
+    print(f"wrong_decisions = {wrong}")
+
+
+if __name__ == "__main__":
+    main()

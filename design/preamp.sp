@@ -1,0 +1,52 @@
+* Two-stage comparator preamplifier, differential difference first stage
+
+.subckt preamp sigp sign refp refn outp outn trima trimb rst vbn vdda vss
+* signal pair, sources at trima and trimb
+* l=1u in weak inversion keeps VGS near 0.4 V at ss_cold under the low gate
+xsig1 s1n sigp trima vss sg13_lv_nmos w=16u l=1u ng=2
+xsig2 s1p sign trimb vss sg13_lv_nmos w=16u l=1u ng=2
+* 20 kohm degeneration, about 0.6 V at 30 uA, so the pair stays linear past 0.41 V
+xdegsig trima trimb vss rppd w=2u l=150u b=0
+* l=2u for four times the area of an l=1u mirror: half-tail mismatch
+* times the degeneration is the largest raw offset term
+xtail1 trima vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
+xtail2 trimb vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
+
+* reference pair, identical
+xref1 s1p refp refa vss sg13_lv_nmos w=16u l=1u ng=2
+xref2 s1n refn refb vss sg13_lv_nmos w=16u l=1u ng=2
+xdegref refa refb vss rppd w=2u l=150u b=0
+xtail3 refa vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
+xtail4 refb vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
+
+* The trim DAC adds 32 units to each signal half tail at mid-code. A replica of
+* its reference adds the same to each reference half tail, so the two pairs
+* carry equal currents at every corner. A 1% difference moves the trip point
+* at the top threshold by about 2.5 mV.
+xrsink rpref vbn vss vss sg13_lv_nmos w=1.6u l=2u ng=2
+xrpdio rpref rpref vdda vdda sg13_lv_pmos w=2u l=1u
+xrpcopy rnref rpref vdda vdda sg13_lv_pmos w=1.6u l=1u
+xrndio rnref rnref vss vss sg13_lv_nmos w=16u l=16u ng=16
+xrunit1 refa rnref vss vss sg13_lv_nmos w=32u l=16u ng=32
+xrunit2 refb rnref vss vss sg13_lv_nmos w=32u l=16u ng=32
+
+* first-stage loads
+* 7.5 kohm keeps the stage-1 output near 0.6 V at ss_cold for the NMOS second stage
+xload1 vdda s1p vss rppd w=2u l=56u b=0
+xload2 vdda s1n vss rppd w=2u l=56u b=0
+
+* second stage, gain about 4
+xamp1 outn s1p tail2 vss sg13_lv_nmos w=16u l=1u ng=2
+xamp2 outp s1n tail2 vss sg13_lv_nmos w=16u l=1u ng=2
+xtail5 tail2 vbn vss vss sg13_lv_nmos w=64u l=1u ng=8
+xload3 vdda outp vss rppd w=2u l=65u b=0
+xload4 vdda outn vss rppd w=2u l=65u b=0
+
+* reset switches
+xinv rstb rst vdda vdda sg13_lv_pmos w=1u l=0.13u
+xinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrst1n s1p rst s1n vss sg13_lv_nmos w=8u l=0.3u ng=2
+xrst1p s1p rstb s1n vdda sg13_lv_pmos w=2u l=0.13u
+xrst2n outp rst outn vss sg13_lv_nmos w=2u l=0.13u
+xrst2p outp rstb outn vdda sg13_lv_pmos w=4u l=0.13u
+.ends preamp

@@ -1,0 +1,78 @@
+* Sign swap onto the fine lines, break-before-make, with equalizer
+
+.subckt swap inp inn finep finen sign swen cal vdda vss
+* swen delayed by four inverters, which holds the equalizer off after swen falls
+xd1n d1 swen vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd1p d1 swen vdda vdda sg13_lv_pmos w=1u l=0.13u
+xd2n d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd2p d2 d1 vdda vdda sg13_lv_pmos w=1u l=0.13u
+xd3n d3 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd3p d3 d2 vdda vdda sg13_lv_pmos w=1u l=0.13u
+xd4n swend d3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd4p swend d3 vdda vdda sg13_lv_pmos w=1u l=0.13u
+
+* The switches follow swen without delay, because the settling window
+* starts at swen. The bootstrap's own turn-on delay lets the equalizer
+* open first.
+xc1n closeb swen vss vss sg13_lv_nmos w=4u l=0.13u
+xc1p closeb swen vdda vdda sg13_lv_pmos w=8u l=0.13u
+
+xsn signb sign vss vss sg13_lv_nmos w=1u l=0.13u
+xsp signb sign vdda vdda sg13_lv_pmos w=2u l=0.13u
+xkn calb cal vss vss sg13_lv_nmos w=1u l=0.13u
+xkp calb cal vdda vdda sg13_lv_pmos w=2u l=0.13u
+
+* straight positive, (close and sign) or cal, one OAI21 stage
+xs1n ckspos closeb s1 vss sg13_lv_nmos w=2u l=0.13u
+xs2n ckspos signb s1 vss sg13_lv_nmos w=2u l=0.13u
+xs3n s1 calb vss vss sg13_lv_nmos w=2u l=0.13u
+xs1p ckspos closeb s2 vdda sg13_lv_pmos w=4u l=0.13u
+xs2p s2 signb vdda vdda sg13_lv_pmos w=4u l=0.13u
+xs3p ckspos calb vdda vdda sg13_lv_pmos w=2u l=0.13u
+
+* straight negative, close and sign and not cal, one NOR3 stage
+xt1n cksneg closeb vss vss sg13_lv_nmos w=2u l=0.13u
+xt2n cksneg signb vss vss sg13_lv_nmos w=2u l=0.13u
+xt3n cksneg cal vss vss sg13_lv_nmos w=2u l=0.13u
+xt1p cksneg closeb t1 vdda sg13_lv_pmos w=12u l=0.13u ng=2
+xt2p t1 signb t2 vdda sg13_lv_pmos w=12u l=0.13u ng=2
+xt3p t2 cal vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
+
+* crossed, close and not sign and not cal
+xx1n ckx closeb vss vss sg13_lv_nmos w=2u l=0.13u
+xx2n ckx sign vss vss sg13_lv_nmos w=2u l=0.13u
+xx3n ckx cal vss vss sg13_lv_nmos w=2u l=0.13u
+xx1p ckx closeb x1 vdda sg13_lv_pmos w=12u l=0.13u ng=2
+xx2p x1 sign x2 vdda sg13_lv_pmos w=12u l=0.13u ng=2
+xx3p x2 cal vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
+
+* equalize = not (swen or swend) or cal: opens with swen, closes after swend
+xq1n eqb swen vss vss sg13_lv_nmos w=1u l=0.13u
+xq2n eqb swend vss vss sg13_lv_nmos w=1u l=0.13u
+xq1p eqb swen q1 vdda sg13_lv_pmos w=2u l=0.13u
+xq2p q1 swend vdda vdda sg13_lv_pmos w=2u l=0.13u
+xq3n eqnb eqb vss vss sg13_lv_nmos w=1u l=0.13u
+xq4n eqnb cal vss vss sg13_lv_nmos w=1u l=0.13u
+xq3p eqnb eqb q3 vdda sg13_lv_pmos w=4u l=0.13u
+xq4p q3 cal vdda vdda sg13_lv_pmos w=4u l=0.13u
+xq5n eq eqnb vss vss sg13_lv_nmos w=1u l=0.13u
+xq5p eq eqnb vdda vdda sg13_lv_pmos w=2u l=0.13u
+
+* bootstrapped switches; wider ones add more capacitance than they save in R_on
+xbsp inp gsp ckspos vdda vss bootstrap
+xbsn inn gsn cksneg vdda vss bootstrap
+xbxp inp gxp ckx vdda vss bootstrap
+xbxn inn gxn ckx vdda vss bootstrap
+xmsp inp gsp finep vss sg13_lv_nmos w=16u l=0.13u ng=2
+xmsn inn gsn finen vss sg13_lv_nmos w=16u l=0.13u ng=2
+xmxp inp gxp finen vss sg13_lv_nmos w=16u l=0.13u ng=2
+xmxn inn gxn finep vss sg13_lv_nmos w=16u l=0.13u ng=2
+
+* equalizer, a transmission gate: only ties the lines, so its resistance is not critical
+xeqn finep eq finen vss sg13_lv_nmos w=4u l=0.13u
+xeqp finep eqnb finen vdda sg13_lv_pmos w=8u l=0.13u ng=2
+
+* wire estimate, each fine line across the fine bank
+xcwp finep vss cparasitic c=50f
+xcwn finen vss cparasitic c=50f
+.ends swap

@@ -1,0 +1,83 @@
+* 6-bit trim current DAC, steers units between the signal pair's sources
+
+* A higher code pulls more current from outb (the sign device's source), which
+* raises the trip point. The fixed unit on outa makes code 32 balanced.
+.subckt trimdac d0 d1 d2 d3 d4 d5 outa outb vbn vdda vss
+* local reference, 0.8 uA into 16 units
+xsink pref vbn vss vss sg13_lv_nmos w=1.6u l=2u ng=2
+xpdio pref pref vdda vdda sg13_lv_pmos w=2u l=1u
+xpcopy nref pref vdda vdda sg13_lv_pmos w=1.6u l=1u
+* 50 nA a unit, so a step is 1 mV on the 20 kohm degeneration
+xndio nref nref vss vss sg13_lv_nmos w=16u l=16u ng=16
+
+* bit complements
+xinvp0 d0b d0 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xinvn0 d0b d0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvp1 d1b d1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xinvn1 d1b d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvp2 d2b d2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xinvn2 d2b d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvp3 d3b d3 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xinvn3 d3b d3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvp4 d4b d4 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xinvn4 d4b d4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvp5 d5b d5 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xinvn5 d5b d5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* unit sources, w=1u l=16u each: 16 um2 holds the major carry within 0.5 step at 3 sigma
+* Bits 0 to 4 are one device each with 1 um fingers like the MSB units, because
+* the narrow-width effect otherwise moves the major carry by several steps.
+xdummy outa nref vss vss sg13_lv_nmos w=1u l=16u
+xbit0 src0 nref vss vss sg13_lv_nmos w=1u l=16u
+xbit1 src1 nref vss vss sg13_lv_nmos w=2u l=16u ng=2
+xbit2 src2 nref vss vss sg13_lv_nmos w=4u l=16u ng=4
+xbit3 src3 nref vss vss sg13_lv_nmos w=8u l=16u ng=8
+xbit4 src4 nref vss vss sg13_lv_nmos w=16u l=16u ng=16
+* MSB as 32 separate instances so that each unit draws its own mismatch
+xmsb0 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb1 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb2 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb3 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb4 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb5 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb6 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb7 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb8 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb9 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb10 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb11 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb12 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb13 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb14 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb15 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb16 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb17 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb18 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb19 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb20 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb21 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb22 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb23 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb24 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb25 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb26 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb27 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb28 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb29 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb30 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xmsb31 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+
+* steering switches, bit high to outb
+xona0 outa d0b src0 vss sg13_lv_nmos w=1u l=0.13u
+xonb0 outb d0 src0 vss sg13_lv_nmos w=1u l=0.13u
+xona1 outa d1b src1 vss sg13_lv_nmos w=1u l=0.13u
+xonb1 outb d1 src1 vss sg13_lv_nmos w=1u l=0.13u
+xona2 outa d2b src2 vss sg13_lv_nmos w=1u l=0.13u
+xonb2 outb d2 src2 vss sg13_lv_nmos w=1u l=0.13u
+xona3 outa d3b src3 vss sg13_lv_nmos w=1u l=0.13u
+xonb3 outb d3 src3 vss sg13_lv_nmos w=1u l=0.13u
+xona4 outa d4b src4 vss sg13_lv_nmos w=1u l=0.13u
+xonb4 outb d4 src4 vss sg13_lv_nmos w=1u l=0.13u
+xona5 outa d5b src5 vss sg13_lv_nmos w=1u l=0.13u
+xonb5 outb d5 src5 vss sg13_lv_nmos w=1u l=0.13u
+.ends trimdac

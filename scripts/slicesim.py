@@ -1,0 +1,150 @@
+"""Testbench of one fine slice in an interactive ngspice session.
+
+The slice sits behind its reference MUX, two reference followers and two
+signal followers, with bias from the bias cell. Static decisions change the
+DC sources with alter, which keeps the operating point and the mismatch draw.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+LSB = 0.0125
+HOLD = 0.21
+ROOT = Path(__file__).resolve().parents[1]
+
+DECK = """* fine slice testbench
+.include {header}
+.include {netlist}
+.include {root}/design/slice.sp
+.param x0=0 x1=0 code=32 thr=0 cal=0 period=5n dynamic=0
+.param b0={{vdd*(floor(code/1)%2)}} b1={{vdd*(floor(code/2)%2)}} b2={{vdd*(floor(code/4)%2)}}
+.param b3={{vdd*(floor(code/8)%2)}} b4={{vdd*(floor(code/16)%2)}} b5={{vdd*(floor(code/32)%2)}}
+
+vdd vdda 0 {{vdd}}
+ib vdda ibias 20u
+xbias ibias vbn vbp vdda 0 bias
+
+* hold levels: static part (alter) plus a step at the second period
+vhp hp hs {{0.21+x0/2}}
+vhn hn hsn {{0.21-x0/2}}
+vstp hs 0 pwl(0 0 {{period}} 0 {{period+0.3n}} {{(x1-x0)/2}})
+vstn hsn 0 pwl(0 0 {{period}} 0 {{period+0.3n}} {{(x0-x1)/2}})
+* T/H in track: 50 ohm source and 25 ohm switch into the 0.8 pF hold capacitor.
+* A resistive gate drive of the follower rings with the line capacitance, so
+* the hold node must be a capacitor as in the converter.
+rhp hp holdp 75
+rhn hn holdn 75
+chp holdp 0 0.8p
+chn holdn 0 0.8p
+* 0.3 pF of fine line
+xfolp holdp sigp vbp vdda 0 follower m=16
+xfoln holdn sign vbp vdda 0 follower m=16
+clinep sigp 0 0.3p
+clinen sign 0 0.3p
+
+* ladder taps
+vt0p tap0p 0 {{0.00375+(33+thr)*6.25m}}
+vt0n tap0n 0 {{0.00375+(33-thr)*6.25m}}
+vt1p tap1p 0 {{0.00375+(33+16+thr)*6.25m}}
+vt1n tap1n 0 {{0.00375+(33-16-thr)*6.25m}}
+vrcm vrcm 0 0.21
+vc0 c0 0 {{vdd}}
+vc2 c2 0 0
+vcal calin 0 {{cal*vdd}}
+xmux tap0p tap0n tap1p tap1n vrcm c0 c2 calin muxp muxn vdda 0 refmux
+xfolrp muxp refp vbp vdda 0 follower m=1
+xfolrn muxn refn vbp vdda 0 follower m=1
+
+* clocks: static decisions take one clk edge at 0.1 ns, dynamic ones run
+* the fine-slice phases (rst = p2, clk = p4 and the next p1)
+vrst rst 0 pulse(0 {{dynamic*vdd}} 1.25n 50p 50p 1.15n 5n)
+vclk clk 0 pulse(0 {{vdd}} {{dynamic ? 3.75n : 0.1n}} 50p 50p {{dynamic ? 2.4n : 20n}} {{dynamic ? 5n : 40n}})
+
+vd0 d0 0 {{b0}}
+vd1 d1 0 {{b1}}
+vd2 d2 0 {{b2}}
+vd3 d3 0 {{b3}}
+vd4 d4 0 {{b4}}
+vd5 d5 0 {{b5}}
+xslice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q vbn vdda 0 slice
+.ic v(q)=0 v(xslice.qb)={vdd_ic}
+.end
+"""
+
+
+class SliceSession:
+    """One ngspice process holding the slice testbench; one mismatch draw."""
+
+    def __init__(self, folder):
+        folder = Path(folder)
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        deck = folder / "slice_tb.sp"
+        deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                    root=ROOT, vdd_ic=self.vdd))
+        self.log = open(folder / "slice_tb.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command(["save v(q)"])
+        self.decisions = 0
+
+    def command(self, lines):
+        self.process.stdin.write("\n".join(lines) + "\necho @@done\n")
+        self.process.stdin.flush()
+        out = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise RuntimeError("ngspice ended early; see slice_tb.log")
+            self.log.write(line)
+            if line.strip() == "@@done":
+                break
+            out.append(line)
+        text = "".join(out)
+        bad = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
+        if bad and "measure" not in bad[0].lower():
+            raise RuntimeError(f"ngspice: {bad[0].strip()}")
+        return text
+
+    def value(self, text, name):
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if not found:
+            raise RuntimeError(f"ngspice gave no {name}")
+        return float(found[-1])
+
+    def set_static(self, x=None, threshold=None, code=None, cal=None):
+        lines = []
+        if x is not None:
+            lines += [f"alter vhp dc = {HOLD + x / 2!r}", f"alter vhn dc = {HOLD - x / 2!r}"]
+        if threshold is not None:
+            for name, tap in (("vt0p", 33 + threshold), ("vt0n", 33 - threshold)):
+                lines.append(f"alter {name} dc = {0.00375 + tap * 0.00625!r}")
+        if code is not None:
+            if not 0 <= code <= 63:
+                raise ValueError(f"trim code {code} out of range")
+            lines += [f"alter vd{bit} dc = {self.vdd * (code >> bit & 1)!r}" for bit in range(6)]
+        if cal is not None:
+            lines.append(f"alter vcal dc = {self.vdd * bool(cal)!r}")
+        if lines:
+            self.command(lines)
+
+    def reads_one(self, x):
+        """Static decision at input x (volts, differential, at the hold level)."""
+        self.set_static(x=x)
+        text = self.command(["tran 20p 0.9n", "meas tran qv find v(q) at=0.85n"])
+        self.decisions += 1
+        return self.value(text, "qv") > self.vdd / 2
+
+    def dynamic(self, code, threshold, previous, x):
+        """Decision at x in the second period after an input of previous in the first."""
+        text = self.command([f"alterparam code = {code}", f"alterparam thr = {threshold}", f"alterparam x0 = {previous!r}",
+                             f"alterparam x1 = {x!r}", "alterparam dynamic = 1", "reset", "save v(q)", "tran 20p 9.9n",
+                             "meas tran qfirst find v(q) at=4.8n", "meas tran qv find v(q) at=9.8n"])
+        return self.value(text, "qfirst") > self.vdd / 2, self.value(text, "qv") > self.vdd / 2
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()

@@ -1,0 +1,64 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from slicemeas import bisect_trip, dac_step_error, trim_search, worst_signed  # noqa: E402
+
+
+def test_bisect_finds_known_trip():
+    assert bisect_trip(lambda x: x > 0.0123, -0.04, 0.04, 20) == pytest.approx(0.0123, abs=1e-6)
+
+
+def test_bisect_rejects_swapped_sense():
+    with pytest.raises(ValueError):
+        bisect_trip(lambda x: x < 0.01, -0.04, 0.04, 10)
+
+
+def test_bisect_rejects_bad_interval():
+    with pytest.raises(ValueError):
+        bisect_trip(lambda x: x > 0, 0.04, -0.04, 10)
+
+
+def test_trim_search_finds_code():
+    # trip = (code - 32) * 1 mV + offset; reads 1 at zero input while trip < 0
+    offset = -0.0105
+    code = trim_search(lambda c: (c - 32) * 0.001 + offset < 0)
+    assert code == 42
+
+
+def test_trim_search_rails():
+    assert trim_search(lambda c: True) == 63
+    assert trim_search(lambda c: False) == 0
+
+
+def test_worst_signed_both_orders():
+    assert worst_signed([0.5, -1.5, 1.0]) == -1.5
+    assert worst_signed([1.0, -1.5, 0.5]) == -1.5
+    assert worst_signed([-0.5, 2.0]) == 2.0
+    assert worst_signed([2.0, -0.5]) == 2.0
+
+
+def test_worst_signed_rejects_missing():
+    with pytest.raises(ValueError):
+        worst_signed([])
+    with pytest.raises(ValueError):
+        worst_signed([1.0, math.nan])
+
+
+def test_dac_step_error_known():
+    trips = {0: -32.0, 31: -1.0, 32: 0.5, 63: 31.0}  # mean step 1.0, carry step 1.5
+    assert dac_step_error(trips) == pytest.approx(0.5)
+    trips = {0: -32.0, 31: -1.0, 32: -0.6, 63: 31.0}  # carry step 0.4
+    assert dac_step_error(trips) == pytest.approx(-0.6)
+
+
+def test_dac_step_error_rejects_falling_or_garbled():
+    with pytest.raises(ValueError):
+        dac_step_error({0: 32.0, 31: 1.0, 32: 0.0, 63: -31.0})
+    with pytest.raises(ValueError):
+        dac_step_error({0: -32.0, 63: 31.0})
+    with pytest.raises(ValueError):
+        dac_step_error({0: -32.0, 10: 0.0, 63: 31.0})
