@@ -22,13 +22,14 @@ xsp signb sign vdda vdda sg13_lv_pmos w=2u l=0.13u
 xkn calb cal vss vss sg13_lv_nmos w=1u l=0.13u
 xkp calb cal vdda vdda sg13_lv_pmos w=2u l=0.13u
 
-* straight positive, (close and sign) or cal, one OAI21 stage
-xs1n ckspos closeb s1 vss sg13_lv_nmos w=2u l=0.13u
-xs2n ckspos signb s1 vss sg13_lv_nmos w=2u l=0.13u
-xs3n s1 calb vss vss sg13_lv_nmos w=2u l=0.13u
-xs1p ckspos closeb s2 vdda sg13_lv_pmos w=4u l=0.13u
-xs2p s2 signb vdda vdda sg13_lv_pmos w=4u l=0.13u
-xs3p ckspos calb vdda vdda sg13_lv_pmos w=2u l=0.13u
+* Straight positive, close and (sign or cal), one AOI21 stage. It opens in
+* p1 even in calibration, because its bootstrap recharges only while open.
+xs1n ckspos closeb vss vss sg13_lv_nmos w=2u l=0.13u
+xs2n ckspos signb s1 vss sg13_lv_nmos w=4u l=0.13u
+xs3n s1 calb vss vss sg13_lv_nmos w=4u l=0.13u
+xs1p ckspos closeb s2 vdda sg13_lv_pmos w=8u l=0.13u
+xs2p s2 signb vdda vdda sg13_lv_pmos w=8u l=0.13u
+xs3p s2 calb vdda vdda sg13_lv_pmos w=8u l=0.13u
 
 * straight negative, close and sign and not cal, one NOR3 stage
 xt1n cksneg closeb vss vss sg13_lv_nmos w=2u l=0.13u
@@ -46,7 +47,7 @@ xx1p ckx closeb x1 vdda sg13_lv_pmos w=12u l=0.13u ng=2
 xx2p x1 sign x2 vdda sg13_lv_pmos w=12u l=0.13u ng=2
 xx3p x2 cal vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
 
-* equalize = not (swen or swend) or cal: opens with swen, closes after swend
+* equalize: opens with swen, closes after swend, always on in calibration
 xq1n eqb swen vss vss sg13_lv_nmos w=1u l=0.13u
 xq2n eqb swend vss vss sg13_lv_nmos w=1u l=0.13u
 xq1p eqb swen q1 vdda sg13_lv_pmos w=2u l=0.13u
@@ -58,7 +59,8 @@ xq4p q3 cal vdda vdda sg13_lv_pmos w=4u l=0.13u
 xq5n eq eqnb vss vss sg13_lv_nmos w=1u l=0.13u
 xq5p eq eqnb vdda vdda sg13_lv_pmos w=2u l=0.13u
 
-* bootstrapped switches; wider ones add more capacitance than they save in R_on
+* Bootstrapped switches. Wider ones add more line capacitance than they
+* save in R_on.
 xbsp inp gsp ckspos vdda vss bootstrap
 xbsn inn gsn cksneg vdda vss bootstrap
 xbxp inp gxp ckx vdda vss bootstrap
@@ -68,9 +70,10 @@ xmsn inn gsn finen vss sg13_lv_nmos w=16u l=0.13u ng=2
 xmxp inp gxp finen vss sg13_lv_nmos w=16u l=0.13u ng=2
 xmxn inn gxn finep vss sg13_lv_nmos w=16u l=0.13u ng=2
 
-* equalizer, a transmission gate: only ties the lines, so its resistance is not critical
-xeqn finep eq finen vss sg13_lv_nmos w=4u l=0.13u
-xeqp finep eqnb finen vdda sg13_lv_pmos w=8u l=0.13u ng=2
+* Equalizer. In calibration only inp to finep conducts, and finen follows
+* through this gate, so it is sized to settle within 0.6 mV by p4.
+xeqn finep eq finen vss sg13_lv_nmos w=8u l=0.13u
+xeqp finep eqnb finen vdda sg13_lv_pmos w=24u l=0.13u ng=3
 
 * wire estimate, each fine line across the fine bank
 xcwp finep vss cparasitic c=50f

@@ -1,7 +1,7 @@
 * Differential bootstrapped track-and-hold
 
 .subckt th vinp vinn holdp holdn p1 cal vdda vss
-* sampling switches, R_on*C_H about 25 ps
+* sampling switches, R_on*C_H about 20 ps at tt
 xbsp vinp gatep p1 vdda vss bootstrap
 xbsn vinn gaten p1 vdda vss bootstrap
 xswp vinp gatep holdp vss sg13_lv_nmos w=64u l=0.13u ng=8
@@ -20,5 +20,5 @@ xnorp1 norm p1 vdda vdda sg13_lv_pmos w=4u l=0.13u
 xnorp2 tie calb norm vdda sg13_lv_pmos w=4u l=0.13u
 xcinvn calb cal vss vss sg13_lv_nmos w=1u l=0.13u
 xcinvp calb cal vdda vdda sg13_lv_pmos w=2u l=0.13u
-xtie holdp tie holdn vss sg13_lv_nmos w=2u l=0.13u
+xtie holdp tie holdn vss sg13_lv_nmos w=8u l=0.13u
 .ends th

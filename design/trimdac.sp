@@ -25,47 +25,16 @@ xinvp5 d5b d5 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xinvn5 d5b d5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * unit sources, w=1u l=16u each: 16 um2 holds the major carry within 0.5 step at 3 sigma
-* Bits 0 to 4 are one device each with 1 um fingers like the MSB units, because
-* the narrow-width effect otherwise moves the major carry by several steps.
+* Every bit is one device of 1 um fingers. The kit draws one mismatch value over
+* the whole area, which gives a bit the same current error as its units drawn
+* apart, and equal finger widths keep the narrow-width effect out of the carry.
 xdummy outa nref vss vss sg13_lv_nmos w=1u l=16u
 xbit0 src0 nref vss vss sg13_lv_nmos w=1u l=16u
 xbit1 src1 nref vss vss sg13_lv_nmos w=2u l=16u ng=2
 xbit2 src2 nref vss vss sg13_lv_nmos w=4u l=16u ng=4
 xbit3 src3 nref vss vss sg13_lv_nmos w=8u l=16u ng=8
 xbit4 src4 nref vss vss sg13_lv_nmos w=16u l=16u ng=16
-* MSB as 32 separate instances so that each unit draws its own mismatch
-xmsb0 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb1 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb2 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb3 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb4 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb5 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb6 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb7 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb8 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb9 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb10 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb11 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb12 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb13 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb14 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb15 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb16 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb17 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb18 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb19 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb20 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb21 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb22 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb23 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb24 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb25 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb26 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb27 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb28 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb29 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb30 src5 nref vss vss sg13_lv_nmos w=1u l=16u
-xmsb31 src5 nref vss vss sg13_lv_nmos w=1u l=16u
+xbit5 src5 nref vss vss sg13_lv_nmos w=32u l=16u ng=32
 
 * steering switches, bit high to outb
 xona0 outa d0b src0 vss sg13_lv_nmos w=1u l=0.13u

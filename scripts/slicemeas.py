@@ -5,21 +5,23 @@ import math
 def bisect_trip(decide, low, high, steps):
     """Trip point of decide(x) -> bool (True when the slice reads 1) between low and high.
 
-    The slice must read 0 at low and 1 at high; both ends are checked first.
-    Returns the middle of the last interval.
+    The slice must read 0 at low and 1 at high. An end is decided only when the
+    search never left it, which costs no decision when the trip point lies
+    inside and still catches one outside. Returns the middle of the last interval.
     """
     if not low < high or steps < 1:
         raise ValueError(f"bad search interval {low}..{high} in {steps} steps")
-    if decide(low):
-        raise ValueError(f"the slice reads 1 at the low end {low}")
-    if not decide(high):
-        raise ValueError(f"the slice reads 0 at the high end {high}")
+    first_low, first_high = low, high
     for _ in range(steps):
         middle = (low + high) / 2
         if decide(middle):
             high = middle
         else:
             low = middle
+    if low == first_low and decide(low):
+        raise ValueError(f"the slice reads 1 at the low end {low}")
+    if high == first_high and not decide(high):
+        raise ValueError(f"the slice reads 0 at the high end {high}")
     return (low + high) / 2
 
 

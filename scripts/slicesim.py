@@ -18,6 +18,8 @@ DECK = """* fine slice testbench
 .include {netlist}
 .include {root}/design/slice.sp
 .param x0=0 x1=0 code=32 thr=0 cal=0 period=5n dynamic=0
+* direct Newton needs about 170 iterations here; the default 100 falls back to gmin stepping
+.options itl1=300
 .param b0={{vdd*(floor(code/1)%2)}} b1={{vdd*(floor(code/2)%2)}} b2={{vdd*(floor(code/4)%2)}}
 .param b3={{vdd*(floor(code/8)%2)}} b4={{vdd*(floor(code/16)%2)}} b5={{vdd*(floor(code/32)%2)}}
 
@@ -87,6 +89,8 @@ class SliceSession:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command(["save v(q)"])
         self.decisions = 0
+        self.clocked = False
+        self.state = {"x": 0.0, "threshold": 0, "code": 32, "cal": False}
 
     def command(self, lines):
         self.process.stdin.write("\n".join(lines) + "\necho @@done\n")
@@ -113,6 +117,13 @@ class SliceSession:
         return float(found[-1])
 
     def set_static(self, x=None, threshold=None, code=None, cal=None):
+        if code is not None and not 0 <= code <= 63:
+            raise ValueError(f"trim code {code} out of range")
+        changes = {"x": x, "threshold": threshold, "code": code, "cal": cal}
+        self.state.update({key: value for key, value in changes.items() if value is not None})
+        self.command(self.alters(**changes))
+
+    def alters(self, x=None, threshold=None, code=None, cal=None):
         lines = []
         if x is not None:
             lines += [f"alter vhp dc = {HOLD + x / 2!r}", f"alter vhn dc = {HOLD - x / 2!r}"]
@@ -120,26 +131,42 @@ class SliceSession:
             for name, tap in (("vt0p", 33 + threshold), ("vt0n", 33 - threshold)):
                 lines.append(f"alter {name} dc = {0.00375 + tap * 0.00625!r}")
         if code is not None:
-            if not 0 <= code <= 63:
-                raise ValueError(f"trim code {code} out of range")
             lines += [f"alter vd{bit} dc = {self.vdd * (code >> bit & 1)!r}" for bit in range(6)]
         if cal is not None:
             lines.append(f"alter vcal dc = {self.vdd * bool(cal)!r}")
-        if lines:
-            self.command(lines)
+        return lines
+
+    def set_clocked(self, clocked):
+        """Static decisions take one latch edge on the DC operating point. Clocked
+        ones run one period with the fine-slice reset and latch phases."""
+        # reset rebuilds the circuit from the deck, which drops every alter
+        self.command([f"alterparam dynamic = {int(clocked)}", "alterparam x0 = 0", "alterparam x1 = 0", "reset",
+                      "save v(q)"] + self.alters(**self.state))
+        self.clocked = clocked
 
     def reads_one(self, x):
-        """Static decision at input x (volts, differential, at the hold level)."""
+        """Decision at input x (volts, differential, at the hold level)."""
+        if self.clocked is None:
+            raise RuntimeError("decision mode unknown after a two-period run")
         self.set_static(x=x)
-        text = self.command(["tran 20p 0.9n", "meas tran qv find v(q) at=0.85n"])
+        if self.clocked:
+            text = self.command(["tran 20p 4.9n 0 50p", "meas tran qv find v(q) at=4.8n"])
+        else:
+            text = self.command(["tran 20p 0.9n", "meas tran qv find v(q) at=0.85n"])
         self.decisions += 1
         return self.value(text, "qv") > self.vdd / 2
 
     def dynamic(self, code, threshold, previous, x):
-        """Decision at x in the second period after an input of previous in the first."""
+        """Decision at x in the second period after an input of previous in the first.
+
+        This leaves the session in an unknown mode, so set_clocked must follow
+        before any further reads_one.
+        """
+        self.clocked = None
         text = self.command([f"alterparam code = {code}", f"alterparam thr = {threshold}", f"alterparam x0 = {previous!r}",
-                             f"alterparam x1 = {x!r}", "alterparam dynamic = 1", "reset", "save v(q)", "tran 20p 9.9n",
+                             f"alterparam x1 = {x!r}", "alterparam dynamic = 1", "reset", "save v(q)", "tran 20p 9.9n 0 50p",
                              "meas tran qfirst find v(q) at=4.8n", "meas tran qv find v(q) at=9.8n"])
+        self.decisions += 2
         return self.value(text, "qfirst") > self.vdd / 2, self.value(text, "qv") > self.vdd / 2
 
     def close(self):

@@ -13,6 +13,7 @@ LEAKAGE_LIMIT_DBC = -40.0
 BENCH_FILE = "th_thd_samples.txt"
 BENCH_SAMPLES = 64
 BENCH_CYCLES = 31
+BENCH_LIMIT_V = 1.0
 
 
 class RecordError(ValueError):
@@ -84,6 +85,9 @@ def bench(folder):
             raise RecordError(f"{BENCH_FILE} has no column {name}")
     if len(columns["hold"]) != BENCH_SAMPLES:
         raise RecordError(f"{len(columns['hold'])} samples, expected {BENCH_SAMPLES}")
+    for name in ("hold", "coarse", "fine"):
+        if np.max(np.abs(columns[name])) > BENCH_LIMIT_V:
+            raise RecordError(f"{name} leaves the +-{BENCH_LIMIT_V} V range of a differential sample")
 
     # the swap folds the fine lines, so restore the sign before the spectrum
     swapped = columns["swapped"]

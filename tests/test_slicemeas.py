@@ -17,6 +17,28 @@ def test_bisect_rejects_swapped_sense():
         bisect_trip(lambda x: x < 0.01, -0.04, 0.04, 10)
 
 
+def test_bisect_rejects_trip_outside():
+    with pytest.raises(ValueError, match="high end"):
+        bisect_trip(lambda x: x > 0.05, -0.04, 0.04, 10)
+    with pytest.raises(ValueError, match="low end"):
+        bisect_trip(lambda x: x > -0.05, -0.04, 0.04, 10)
+
+
+def test_bisect_decides_ends_only_when_needed():
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return x > 0.0123
+
+    bisect_trip(decide, -0.04, 0.04, 6)
+    assert len(calls) == 6
+    calls.clear()
+    # trip in the top interval: the high end is checked once more
+    assert bisect_trip(decide, -0.04, 0.0125, 6) == pytest.approx(0.0121, abs=5e-4)
+    assert len(calls) == 7 and calls[-1] == 0.0125
+
+
 def test_bisect_rejects_bad_interval():
     with pytest.raises(ValueError):
         bisect_trip(lambda x: x > 0, 0.04, -0.04, 10)

@@ -106,6 +106,14 @@ def test_bench_short_record_fails(tmp_path):
     assert run_bench(tmp_path).returncode != 0
 
 
+def test_bench_out_of_range_sample_fails(tmp_path):
+    clean = 0.4 * sine()
+    coarse = clean.copy()
+    coarse[5] = 1e6
+    write_bench(tmp_path, clean, coarse, np.abs(clean), (clean < 0).astype(float))
+    assert run_bench(tmp_path).returncode != 0
+
+
 def test_bench_without_folder_fails():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, SCRIPT, "--bench"], env=env, cwd=ROOT,

@@ -17,7 +17,14 @@ def main():
     wrong = 0
     try:
         code = trim(session)
-        trips = {threshold: trip(session, threshold, threshold * LSB, 0.004, 7) for threshold in (0, 16)}
+
+        # Trip points from clocked decisions with the same input in the period
+        # before. The preamplifier has not fully settled when the latch fires, so
+        # a static trip point differs from the clocked one by a share of the
+        # stage-2 and latch offsets, which is no memory.
+        session.set_clocked(True)
+        trips = {threshold: trip(session, threshold, threshold * LSB, 0.01, 8) for threshold in (0, 16)}
+
         for threshold, point in trips.items():
             for previous, x, expected in ((-FULL_SCALE, point + MARGIN, True), (FULL_SCALE, point - MARGIN, False)):
                 first, decision = session.dynamic(code, threshold, previous, x)
@@ -28,6 +35,8 @@ def main():
     finally:
         session.close()
     print(f"trim_code = {code}")
+    for threshold, point in trips.items():
+        print(f"clocked_trip_{threshold}_mv = {(point - threshold * LSB) * 1e3:.3f}")
     print(f"wrong_decisions = {wrong}")
 
 

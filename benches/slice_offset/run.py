@@ -13,17 +13,20 @@ def main():
     session = SliceSession(os.environ["SIGNOFF_DIR"])
     try:
         session.set_static(code=32)
-        raw = offsets(session, 0.045, 0.006, 9, 6)
+        raw = offsets(session, 0.045, 0.003, 9, 5)
         code = trim(session)
-        residual = offsets(session, 0.004, 0.003, 6, 5)
+        residual = offsets(session, 0.003, 0.003, 5, 5)
 
-        # major carry step against the mean step from code 0 to 63
+        # major carry step against the mean step from code 0 to 63; code 63
+        # predicts code 0, whose window can then be narrow
         session.set_static(threshold=0)
         trips = {}
-        for test_code in (0, 63, 31, 32):
+        for test_code, centre, half_width, steps in ((32, raw[0], 0.004, 7), (31, raw[0] - 0.001, 0.004, 7),
+                                                     (63, raw[0] + 0.036, 0.015, 6)):
             session.set_static(code=test_code)
-            expected = raw[0] + (test_code - 32) * 0.001
-            trips[test_code] = trip(session, 0, expected, 0.012 if test_code in (0, 63) else 0.004, 7)
+            trips[test_code] = trip(session, 0, centre, half_width, steps)
+        session.set_static(code=0)
+        trips[0] = trip(session, 0, trips[32] - (trips[63] - trips[32]) * 32 / 31, 0.003, 5)
         step_error = dac_step_error(trips)
     finally:
         session.close()

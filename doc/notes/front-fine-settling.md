@@ -13,3 +13,5 @@ The fix has three parts. The switches now follow swen through two gates, and onl
 | and C_H = 1.6 pF | 1.06 ns | 0.54 mV |
 
 The track time constant with an ideal source is 19 ps to 22 ps at tt and 25 ps to 31 ps at ss_cold (the higher value at the top of the input range).
+
+The same check at tt and ff_hot gives 1.2 ns and 1.1 mV to 1.3 mV, which is worse than at ss_cold. Here the fine line is within 0.13 mV of the follower output, but the follower output itself still moves by about 1 mV in the last 0.8 ns before p4. With vbp held by an ideal source this drift halves (0.6 mV at tt), while 0.1 pF a unit of MIM decoupling from vbp to VDDA inside the follower did not help. This is still open.
