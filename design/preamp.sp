@@ -45,8 +45,12 @@ xload4 vdda outn vss rppd w=2u l=65u b=0
 * reset switches
 xinv rstb rst vdda vdda sg13_lv_pmos w=1u l=0.13u
 xinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+* The stage-1 outputs sit near 0.55 V at ss_cold, where neither l=0.13u device
+* conducts. l=0.3u lowers the NMOS threshold to 0.34 V, and w=8u clears the
+* 200 mV left by a full-scale input within the reset phase.
 xrst1n s1p rst s1n vss sg13_lv_nmos w=8u l=0.3u ng=2
 xrst1p s1p rstb s1n vdda sg13_lv_pmos w=2u l=0.13u
+* stage-2 outputs at 0.75 V or more: the PMOS carries the reset
 xrst2n outp rst outn vss sg13_lv_nmos w=2u l=0.13u
 xrst2p outp rstb outn vdda sg13_lv_pmos w=4u l=0.13u
 .ends preamp

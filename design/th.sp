@@ -7,6 +7,14 @@ xbsn vinn gaten p1 vdda vss bootstrap
 xswp vinp gatep holdp vss sg13_lv_nmos w=64u l=0.13u ng=8
 xswn vinn gaten holdn vss sg13_lv_nmos w=64u l=0.13u ng=8
 
+* Cross-coupled dummies, a quarter of the switch with the same fingers.
+* After turn-off each gate still falls by the input plus a threshold, so
+* the overlap charge on a hold node grows with its own input, which took
+* 2% off the differential gain. A dummy on the other side's gate injects
+* the mirror image, and its channel charge adds to the correction.
+xdmp holdp gaten holdp vss sg13_lv_nmos w=16u l=0.13u ng=2
+xdmn holdn gatep holdn vss sg13_lv_nmos w=16u l=0.13u ng=2
+
 * 1.6 pF hold capacitors. They are four times the follower's gate
 * capacitance, so a load step on the follower output pulls the hold node
 * little and the fine lines settle in time.

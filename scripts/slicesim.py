@@ -54,7 +54,8 @@ vrcm vrcm 0 0.21
 vc0 c0 0 {{vdd}}
 vc2 c2 0 0
 vcal calin 0 {{cal*vdd}}
-xmux tap0p tap0n tap1p tap1n vrcm c0 c2 calin muxp muxn vdda 0 refmux
+xselect c0 c2 calin sel0 sel1 selc vdda 0 muxdrive
+xmux tap0p tap0n tap1p tap1n vrcm sel0 sel1 selc muxp muxn vdda 0 refmux
 xfolrp muxp refp vbp vdda 0 follower m=1
 xfolrn muxn refn vbp vdda 0 follower m=1
 

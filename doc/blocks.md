@@ -10,7 +10,8 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 | follower | in out vbp vdda vss, params: m | PMOS source follower with its body on its source; m=16 for the signal lines (480 µA), m=1 for a reference follower (30 µA) |
 | swap | inp inn finep finen sign swen cal vdda vss | swen low: all four switches open, finep and finen tied. swen high and sign high: straight; sign low: crossed. cal high: only inp to finep conducts and the fine lines stay tied |
 | ladder | vrefp vrefn t1 … t65 vss | 66 rppd segments of 6.25 mV; t0 = vrefn, t33 = VRCM, t66 = vrefp |
-| refmux | tap0p tap0n tap1p tap1n vrcm c0 c2 cal refp refn vdda vss | refp/refn = tap1 pair when b = c2 or not c0, else tap0 pair; vrcm on both when cal is high. A coarse slice ties c0 to vdda and c2 to vss |
+| muxdrive | c0 c2 cal sel0 sel1 selc vdda vss | shared select driver, break-before-make: selc = cal, sel1 = b and not cal, sel0 = not b and not cal, with b = c2 or not c0. The coarse MUXes have their own driver with c0 tied high and c2 low |
+| refmux | tap0p tap0n tap1p tap1n vrcm sel0 sel1 selc refp refn vdda vss | NMOS switches: the tap0 pair, the tap1 pair or vrcm on both outputs |
 | preamp | sigp sign refp refn outp outn trima trimb rst vbn vdda vss | differential difference stage 1 and plain stage 2, both outputs shorted while rst is high. trima and trimb are the sources of the signal pair, fed by the trim DAC |
 | trimdac | d0 d1 d2 d3 d4 d5 outa outb vbn vdda vss | 6-bit binary current DAC, d5 the MSB, mid-code 32. A higher code raises the slice's trip point |
 | strongarm | inp inn outp outn clk vdda vss | evaluates while clk is high, both outputs high while it is low |
