@@ -84,11 +84,7 @@ end
 
 * Every pair of periods at different levels gives one gain, both halves of
 * the range and the full range, each from two different histories.
-let upper = 0
-let lower = 0
 let worst = 0
-let first = vector(6)
-let second = vector(6)
 compose first values 1 4 1 4 3 5
 compose second values 3 5 2 6 2 6
 let j = 0
@@ -109,10 +105,10 @@ end
 let gain_coarse_read = (coarse[1] + coarse[4] - coarse[2] - coarse[6]) / 1.56
 let gain_fine_read = (fine[1] + fine[4] - fine[2] - fine[6]) / 1.56
 let center_offset_mv = 1e3 * (coarse[3] + coarse[5]) / 2
-let pedestal_top_mv = 1e3 * (0.21 - (common[1] + common[4]) / 2)
-let pedestal_mid_mv = 1e3 * (0.21 - (common[3] + common[5]) / 2)
+let pedestal_full_scale_mv = 1e3 * (0.21 - (common[1] + common[4]) / 2)
+let pedestal_zero_mv = 1e3 * (0.21 - (common[3] + common[5]) / 2)
 let th_gain_error_pct = 100 * worst
-print gain_coarse_read gain_fine_read center_offset_mv pedestal_top_mv pedestal_mid_mv
+print gain_coarse_read gain_fine_read center_offset_mv pedestal_full_scale_mv pedestal_zero_mv
 print th_gain_error_pct
 .endc
 .end

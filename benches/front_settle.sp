@@ -30,6 +30,12 @@ xcon outn 0 cparasitic c=95f
 xcfp finep 0 cparasitic c=300f
 xcfn finen 0 cparasitic c=300f
 
+* Start the hold nodes near their sampled values. From the floating
+* operating point the followers start in triode, and vbp then takes some
+* 50 ns to recover, which reads as a follower drift that the converter in
+* steady state does not have.
+.ic v(holdp)=0.375 v(holdn)=-0.025
+
 .save v(outp) v(outn) v(finep) v(finen)
 
 .control

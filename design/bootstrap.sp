@@ -2,8 +2,8 @@
 
 .subckt bootstrap in gate ck vdda vss
 * clock inverter, and a copy delayed by two stages
-xinvn ckb ck vss vss sg13_lv_nmos w=4u l=0.13u
-xinvp ckb ck vdda vdda sg13_lv_pmos w=8u l=0.13u
+xinvn ckb ck vss vss sg13_lv_nmos w=2u l=0.13u
+xinvp ckb ck vdda vdda sg13_lv_pmos w=4u l=0.13u
 xdel1n ckbn ckb vss vss sg13_lv_nmos w=1u l=0.13u
 xdel1p ckbn ckb vdda vdda sg13_lv_pmos w=2u l=0.13u
 xdel2n ckbd ckbn vss vss sg13_lv_nmos w=1u l=0.13u
@@ -29,5 +29,5 @@ xinn bot gate in vss sg13_lv_nmos w=4u l=0.13u
 * pg starts at the discharged bottom plate, then rides on the input
 xpgn pg ck bot vss sg13_lv_nmos w=4u l=0.13u
 * fast release of xonp, so the pull-down does not drain the boost capacitor
-xpgp pg ck vdda vdda sg13_lv_pmos w=4u l=0.13u
+xpgp pg ck vdda vdda sg13_lv_pmos w=2u l=0.13u
 .ends bootstrap

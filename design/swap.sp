@@ -17,35 +17,45 @@ xd4p swend d3 vdda vdda sg13_lv_pmos w=1u l=0.13u
 xc1n closeb swen vss vss sg13_lv_nmos w=4u l=0.13u
 xc1p closeb swen vdda vdda sg13_lv_pmos w=8u l=0.13u
 
-xsn signb sign vss vss sg13_lv_nmos w=1u l=0.13u
-xsp signb sign vdda vdda sg13_lv_pmos w=2u l=0.13u
 xkn calb cal vss vss sg13_lv_nmos w=1u l=0.13u
 xkp calb cal vdda vdda sg13_lv_pmos w=2u l=0.13u
 
-* Straight positive, close and (sign or cal), one AOI21 stage. It opens in
-* p1 even in calibration, because its bootstrap recharges only while open.
+* Switch selection from sign and cal. Both settle before swen rises, so
+* only swen's path through closeb is timing-critical, and each switch
+* gate below is a two-high NOR with wide PMOS that drives its bootstrap's
+* clock input quickly.
+* selpb = nor(sign, cal), low for straight positive
+xp1n selpb sign vss vss sg13_lv_nmos w=2u l=0.13u
+xp2n selpb cal vss vss sg13_lv_nmos w=2u l=0.13u
+xp1p selpb sign pstack vdda sg13_lv_pmos w=8u l=0.13u
+xp2p pstack cal vdda vdda sg13_lv_pmos w=8u l=0.13u
+* selxb = sign or cal, low for crossed
+xx0n selxb selpb vss vss sg13_lv_nmos w=2u l=0.13u
+xx0p selxb selpb vdda vdda sg13_lv_pmos w=4u l=0.13u
+* selnb = nand(sign, not cal), low for straight negative
+xn1n selnb sign n1 vss sg13_lv_nmos w=4u l=0.13u
+xn2n n1 calb vss vss sg13_lv_nmos w=4u l=0.13u
+xn1p selnb sign vdda vdda sg13_lv_pmos w=4u l=0.13u
+xn2p selnb calb vdda vdda sg13_lv_pmos w=4u l=0.13u
+
+* Straight positive. It opens in p1 even in calibration, because its
+* bootstrap recharges only while open.
 xs1n ckspos closeb vss vss sg13_lv_nmos w=2u l=0.13u
-xs2n ckspos signb s1 vss sg13_lv_nmos w=4u l=0.13u
-xs3n s1 calb vss vss sg13_lv_nmos w=4u l=0.13u
-xs1p ckspos closeb s2 vdda sg13_lv_pmos w=8u l=0.13u
-xs2p s2 signb vdda vdda sg13_lv_pmos w=8u l=0.13u
-xs3p s2 calb vdda vdda sg13_lv_pmos w=8u l=0.13u
+xs2n ckspos selpb vss vss sg13_lv_nmos w=2u l=0.13u
+xs1p ckspos closeb s1 vdda sg13_lv_pmos w=16u l=0.13u ng=2
+xs2p s1 selpb vdda vdda sg13_lv_pmos w=16u l=0.13u ng=2
 
-* straight negative, close and sign and not cal, one NOR3 stage
+* straight negative
 xt1n cksneg closeb vss vss sg13_lv_nmos w=2u l=0.13u
-xt2n cksneg signb vss vss sg13_lv_nmos w=2u l=0.13u
-xt3n cksneg cal vss vss sg13_lv_nmos w=2u l=0.13u
-xt1p cksneg closeb t1 vdda sg13_lv_pmos w=12u l=0.13u ng=2
-xt2p t1 signb t2 vdda sg13_lv_pmos w=12u l=0.13u ng=2
-xt3p t2 cal vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
+xt2n cksneg selnb vss vss sg13_lv_nmos w=2u l=0.13u
+xt1p cksneg closeb t1 vdda sg13_lv_pmos w=16u l=0.13u ng=2
+xt2p t1 selnb vdda vdda sg13_lv_pmos w=16u l=0.13u ng=2
 
-* crossed, close and not sign and not cal
+* crossed
 xx1n ckx closeb vss vss sg13_lv_nmos w=2u l=0.13u
-xx2n ckx sign vss vss sg13_lv_nmos w=2u l=0.13u
-xx3n ckx cal vss vss sg13_lv_nmos w=2u l=0.13u
-xx1p ckx closeb x1 vdda sg13_lv_pmos w=12u l=0.13u ng=2
-xx2p x1 sign x2 vdda sg13_lv_pmos w=12u l=0.13u ng=2
-xx3p x2 cal vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
+xx2n ckx selxb vss vss sg13_lv_nmos w=2u l=0.13u
+xx1p ckx closeb x1 vdda sg13_lv_pmos w=16u l=0.13u ng=2
+xx2p x1 selxb vdda vdda sg13_lv_pmos w=16u l=0.13u ng=2
 
 * equalize: opens with swen, closes after swend, always on in calibration
 xq1n eqb swen vss vss sg13_lv_nmos w=1u l=0.13u

@@ -1,7 +1,7 @@
 * Differential bootstrapped track-and-hold
 
 .subckt th vinp vinn holdp holdn p1 cal vdda vss
-* sampling switches, R_on*C_H about 20 ps at tt
+* sampling switches, R_on*C_H 22 ps at tt and up to 31 ps at ss_cold
 xbsp vinp gatep p1 vdda vss bootstrap
 xbsn vinn gaten p1 vdda vss bootstrap
 xswp vinp gatep holdp vss sg13_lv_nmos w=64u l=0.13u ng=8

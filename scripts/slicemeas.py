@@ -2,6 +2,14 @@
 import math
 
 
+class TripOutside(ValueError):
+    """The trip point lies outside the search interval; side is -1 below, +1 above."""
+
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
+
+
 def bisect_trip(decide, low, high, steps):
     """Trip point of decide(x) -> bool (True when the slice reads 1) between low and high.
 
@@ -19,10 +27,27 @@ def bisect_trip(decide, low, high, steps):
         else:
             low = middle
     if low == first_low and decide(low):
-        raise ValueError(f"the slice reads 1 at the low end {low}")
+        raise TripOutside(f"the slice reads 1 at the low end {low}", -1)
     if high == first_high and not decide(high):
-        raise ValueError(f"the slice reads 0 at the high end {high}")
+        raise TripOutside(f"the slice reads 0 at the high end {high}", +1)
     return (low + high) / 2
+
+
+def find_trip(decide, centre, half_width, steps, moves=3):
+    """bisect_trip about centre, moving out when the trip point lies outside.
+
+    Each retry searches the next interval on the failing side, twice as wide
+    and with one more step, so the resolution stays the same.
+    """
+    low, high = centre - half_width, centre + half_width
+    for _ in range(moves):
+        try:
+            return bisect_trip(decide, low, high, steps)
+        except TripOutside as miss:
+            width = 2 * (high - low)
+            low, high = (low - width, low) if miss.side < 0 else (high, high + width)
+            steps += 1
+    return bisect_trip(decide, low, high, steps)
 
 
 def trim_search(reads_one, bits=6):

@@ -17,9 +17,11 @@ DECK = """* fine slice testbench
 .include {header}
 .include {netlist}
 .include {root}/design/slice.sp
-.param x0=0 x1=0 code=32 thr=0 cal=0 period=5n dynamic=0
-* direct Newton needs about 170 iterations here; the default 100 falls back to gmin stepping
-.options itl1=300
+.param x0=0 x1=0 code=32 thr=0 cal=0 period=5n dynamic=0 p2=0.05n
+* Direct Newton converges from scratch in about 170 iterations but fails after
+* an alter, and the gmin stepping that follows costs 500. Going straight to
+* gmin stepping takes about 200 every time.
+.options itl1=300 noopiter
 .param b0={{vdd*(floor(code/1)%2)}} b1={{vdd*(floor(code/2)%2)}} b2={{vdd*(floor(code/4)%2)}}
 .param b3={{vdd*(floor(code/8)%2)}} b4={{vdd*(floor(code/16)%2)}} b5={{vdd*(floor(code/32)%2)}}
 
@@ -30,8 +32,8 @@ xbias ibias vbn vbp vdda 0 bias
 * hold levels: static part (alter) plus a step at the second period
 vhp hp hs {{0.21+x0/2}}
 vhn hn hsn {{0.21-x0/2}}
-vstp hs 0 pwl(0 0 {{period}} 0 {{period+0.3n}} {{(x1-x0)/2}})
-vstn hsn 0 pwl(0 0 {{period}} 0 {{period+0.3n}} {{(x0-x1)/2}})
+vstp hs 0 pwl(0 0 {{p2+period-1.25n}} 0 {{p2+period-0.95n}} {{(x1-x0)/2}})
+vstn hsn 0 pwl(0 0 {{p2+period-1.25n}} 0 {{p2+period-0.95n}} {{(x0-x1)/2}})
 * T/H in track: 50 ohm source and 25 ohm switch into the 0.8 pF hold capacitor.
 * A resistive gate drive of the follower rings with the line capacitance, so
 * the hold node must be a capacitor as in the converter.
@@ -60,9 +62,10 @@ xfolrp muxp refp vbp vdda 0 follower m=1
 xfolrn muxn refn vbp vdda 0 follower m=1
 
 * clocks: static decisions take one clk edge at 0.1 ns, dynamic ones run
-* the fine-slice phases (rst = p2, clk = p4 and the next p1)
-vrst rst 0 pulse(0 {{dynamic*vdd}} 1.25n 50p 50p 1.15n 5n)
-vclk clk 0 pulse(0 {{vdd}} {{dynamic ? 3.75n : 0.1n}} 50p 50p {{dynamic ? 2.4n : 20n}} {{dynamic ? 5n : 40n}})
+* the fine-slice phases (rst = p2, clk = p4 and the next p1). The operating
+* point stands for the p1 of a steady input, so the first period starts at p2.
+vrst rst 0 pulse(0 {{dynamic*vdd}} {{p2}} 50p 50p 1.15n {{period}})
+vclk clk 0 pulse(0 {{vdd}} {{dynamic ? p2+2.5n : 0.1n}} 50p 50p {{dynamic ? 2.4n : 20n}} {{dynamic ? period : 40n}})
 
 vd0 d0 0 {{b0}}
 vd1 d1 0 {{b1}}
@@ -151,7 +154,7 @@ class SliceSession:
             raise RuntimeError("decision mode unknown after a two-period run")
         self.set_static(x=x)
         if self.clocked:
-            text = self.command(["tran 20p 4.9n 0 50p", "meas tran qv find v(q) at=4.8n"])
+            text = self.command(["tran 20p 3.7n 0 50p", "meas tran qv find v(q) at=3.6n"])
         else:
             text = self.command(["tran 20p 0.9n", "meas tran qv find v(q) at=0.85n"])
         self.decisions += 1
@@ -165,8 +168,8 @@ class SliceSession:
         """
         self.clocked = None
         text = self.command([f"alterparam code = {code}", f"alterparam thr = {threshold}", f"alterparam x0 = {previous!r}",
-                             f"alterparam x1 = {x!r}", "alterparam dynamic = 1", "reset", "save v(q)", "tran 20p 9.9n 0 50p",
-                             "meas tran qfirst find v(q) at=4.8n", "meas tran qv find v(q) at=9.8n"])
+                             f"alterparam x1 = {x!r}", "alterparam dynamic = 1", "reset", "save v(q)", "tran 20p 8.7n 0 50p",
+                             "meas tran qfirst find v(q) at=3.6n", "meas tran qv find v(q) at=8.6n"])
         self.decisions += 2
         return self.value(text, "qfirst") > self.vdd / 2, self.value(text, "qv") > self.vdd / 2
 

@@ -1,5 +1,5 @@
 """Trim and trip-point measurements shared by the slice benches."""
-from slicemeas import bisect_trip, trim_search
+from slicemeas import find_trip, trim_search
 from slicesim import LSB
 
 THRESHOLDS = (-2, 0, 16, 17, 33)
@@ -8,11 +8,14 @@ THRESHOLDS = (-2, 0, 16, 17, 33)
 def trip(session, threshold, centre, half_width, steps):
     """Trip point in volts near centre, with the reference set to threshold (LSB)."""
     session.set_static(threshold=threshold, cal=False)
-    return bisect_trip(session.reads_one, centre - half_width, centre + half_width, steps)
+    return find_trip(session.reads_one, centre, half_width, steps)
 
 
 def trim(session):
-    """Successive-approximation trim at zero input with VRCM on both references."""
+    """Successive-approximation trim as the converter runs it: zero input in the
+    calibration state and clocked decisions, each after a period of the same input."""
+    if not session.clocked:
+        session.set_clocked(True)
     session.set_static(x=0.0, cal=True)
 
     def reads_one(code):
@@ -24,13 +27,17 @@ def trim(session):
     return code
 
 
-def offsets(session, first_half_width, near_half_width, steps_first, steps_near):
-    """Trip point error (volts) at every threshold. The first threshold takes a
-    wide search, the others start from its error."""
-    errors = {}
-    first = THRESHOLDS[1]
-    errors[first] = trip(session, first, 0.0, first_half_width, steps_first)
+def offsets(session, centre, guesses, half_widths, steps):
+    """Trip point error (volts) at every threshold.
+
+    The search at threshold 0 starts from centre. guesses maps every threshold
+    to an earlier error, and each other threshold then expects the error found
+    at 0 plus the change that guesses shows. half_widths and steps give the
+    search at 0 and at the others.
+    """
+    errors = {0: trip(session, 0, centre, half_widths[0], steps[0])}
     for threshold in THRESHOLDS:
-        if threshold != first:
-            errors[threshold] = trip(session, threshold, threshold * LSB + errors[first], near_half_width, steps_near) - threshold * LSB
+        if threshold:
+            expected = errors[0] + guesses[threshold] - guesses[0]
+            errors[threshold] = trip(session, threshold, threshold * LSB + expected, half_widths[1], steps[1]) - threshold * LSB
     return errors

@@ -1,6 +1,7 @@
 """slice_decision: the trimmed slice decides 1 mV about its trip point right
 after a full-scale input of the other sign."""
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -22,11 +23,14 @@ def main():
         # before. The preamplifier has not fully settled when the latch fires, so
         # a static trip point differs from the clocked one by a share of the
         # stage-2 and latch offsets, which is no memory.
-        session.set_clocked(True)
-        trips = {threshold: trip(session, threshold, threshold * LSB, 0.01, 8) for threshold in (0, 16)}
+        trips = {threshold: trip(session, threshold, threshold * LSB, 0.01, 8) for threshold in (0, 16, 33)}
 
+        # The top threshold lies above full scale, so only a lower input is of the other side.
         for threshold, point in trips.items():
-            for previous, x, expected in ((-FULL_SCALE, point + MARGIN, True), (FULL_SCALE, point - MARGIN, False)):
+            cases = [(-FULL_SCALE, point + MARGIN, True)]
+            if threshold * LSB < FULL_SCALE:
+                cases.append((FULL_SCALE, point - MARGIN, False))
+            for previous, x, expected in cases:
                 first, decision = session.dynamic(code, threshold, previous, x)
                 if first == expected or decision != expected:
                     wrong += 1
@@ -38,6 +42,7 @@ def main():
     for threshold, point in trips.items():
         print(f"clocked_trip_{threshold}_mv = {(point - threshold * LSB) * 1e3:.3f}")
     print(f"wrong_decisions = {wrong}")
+    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

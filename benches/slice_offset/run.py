@@ -1,28 +1,33 @@
 """slice_offset: raw and residual offset of a fine slice, and the DAC step error."""
 import os
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
 from slicemeas import dac_step_error, worst_signed  # noqa: E402
 from slicesim import SliceSession  # noqa: E402
-from slicetrim import offsets, trim, trip  # noqa: E402
+from slicetrim import THRESHOLDS, offsets, trim, trip  # noqa: E402
 
 
 def main():
     session = SliceSession(os.environ["SIGNOFF_DIR"])
     try:
+        # trip points from clocked decisions, each after a period of the same input
+        session.set_clocked(True)
         session.set_static(code=32)
-        raw = offsets(session, 0.045, 0.003, 9, 5)
+        none = dict.fromkeys(THRESHOLDS, 0.0)
+        raw = offsets(session, 0.0, none, (0.045, 0.003), (9, 4))
         code = trim(session)
-        residual = offsets(session, 0.003, 0.003, 5, 5)
+        residual = offsets(session, 0.0, raw, (0.002, 0.002), (5, 5))
 
-        # major carry step against the mean step from code 0 to 63; code 63
-        # predicts code 0, whose window can then be narrow
-        session.set_static(threshold=0)
+        # The DAC steps are a DC property, so static decisions serve. The major
+        # carry step is taken against the mean step from code 0 to 63.
+        session.set_clocked(False)
         trips = {}
-        for test_code, centre, half_width, steps in ((32, raw[0], 0.004, 7), (31, raw[0] - 0.001, 0.004, 7),
-                                                     (63, raw[0] + 0.036, 0.015, 6)):
+        for test_code, centre, half_width, steps in ((32, raw[0], 0.006, 7), (31, None, 0.001, 5), (63, None, 0.004, 6)):
+            if centre is None:
+                centre = trips[32] + (test_code - 32) * 0.00116
             session.set_static(code=test_code)
             trips[test_code] = trip(session, 0, centre, half_width, steps)
         session.set_static(code=0)
@@ -41,6 +46,7 @@ def main():
     print(f"residual_offset_mv = {worst_signed(residual.values()) * 1e3:.3f}")
     print(f"dac_step_error_steps = {step_error:.3f}")
     print(f"decisions = {session.decisions}")
+    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":
