@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from slicemeas import bisect_trip, dac_step_error, trim_search, worst_signed  # noqa: E402
+from slicemeas import TripOutside, bisect_trip, dac_step_error, find_trip, trim_search, worst_signed  # noqa: E402
 
 
 def test_bisect_finds_known_trip():
@@ -37,6 +37,40 @@ def test_bisect_decides_ends_only_when_needed():
     # trip in the top interval: the high end is checked once more
     assert bisect_trip(decide, -0.04, 0.0125, 6) == pytest.approx(0.0121, abs=5e-4)
     assert len(calls) == 7 and calls[-1] == 0.0125
+
+
+def test_bisect_miss_gives_side():
+    with pytest.raises(TripOutside) as below:
+        bisect_trip(lambda x: x > -0.05, -0.04, 0.04, 10)
+    assert below.value.side == -1
+    with pytest.raises(TripOutside) as above:
+        bisect_trip(lambda x: x > 0.05, -0.04, 0.04, 10)
+    assert above.value.side == 1
+
+
+def test_find_trip_inside_takes_the_given_steps():
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return x > 0.0013
+
+    assert find_trip(decide, 0.0, 0.002, 5) == pytest.approx(0.0013, abs=0.07e-3)
+    assert len(calls) == 5
+
+
+def test_find_trip_moves_out_on_either_side():
+    # below the window: the next interval is [-0.006, -0.002]
+    assert find_trip(lambda x: x > -0.0041, 0.0, 0.002, 5) == pytest.approx(-0.0041, abs=0.07e-3)
+    # above it, two moves: [0.002, 0.006] and then [0.006, 0.014]
+    assert find_trip(lambda x: x > 0.0101, 0.0, 0.002, 5) == pytest.approx(0.0101, abs=0.07e-3)
+
+
+def test_find_trip_gives_up():
+    with pytest.raises(TripOutside, match="high end"):
+        find_trip(lambda x: x > 1.0, 0.0, 0.002, 5, moves=2)
+    with pytest.raises(TripOutside, match="low end"):
+        find_trip(lambda x: True, 0.0, 0.002, 5, moves=2)
 
 
 def test_bisect_rejects_bad_interval():

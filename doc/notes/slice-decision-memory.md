@@ -1,6 +1,6 @@
 # Slice decision after a full-scale input
 
-The slice_decision bench trims the slice, finds its trip points at 0 and 16 LSB, and then decides 1 mV above the trip point after -400 mV and 1 mV below it after +400 mV in the period before. In its first version all four decisions followed the previous input. We found two causes, one in the testbench and one in the preamplifier, and a third effect that was not memory at all.
+The slice_decision bench trims the slice, finds its trip points at 0, 16 and 33 LSB, and then decides 1 mV above the trip point after -400 mV and 1 mV below it after +400 mV in the period before. The top threshold lies above full scale, so there it takes only the decision after -400 mV. In its first version all four decisions followed the previous input. We found two causes, one in the testbench and one in the preamplifier, and a third effect that was not memory at all.
 
 The figures below are clocked trip points without mismatch at code 32, from hand runs of the slice testbench deck (one period of 5 ns with the input step at the start of P1, then a bisection on the input of the second period). The table gives the trip point less the threshold.
 
@@ -39,4 +39,8 @@ We probed the bias nodes over the same runs. The trim DAC's nref, the replica's 
 
 ## Static and clocked trip points
 
-The trim search and the slice_offset bench decide on the DC operating point with one latch edge. In a clocked decision the preamplifier has had 1.3 ns since its reset and reaches about 60% of its DC gain, so the stage-2 and latch offsets count for more at the input. After a static trim the clocked trip point was -0.4 mV to +3.9 mV away from zero over four mismatch samples at tt, and -1.7 mV away at ss_cold without mismatch. This shift does not depend on the previous input, so slice_decision now finds its trip points with clocked decisions (one period, with the same input in the period before) and decides 1 mV about those. The converter trims with clocked decisions in its in-transient search, so there the clocked trip point is the one that is trimmed.
+The trim search and the slice_offset bench first decided on the DC operating point with one latch edge. In a clocked decision the preamplifier has had 1.3 ns since its reset and reaches about 60% of its DC gain, so the stage-2 and latch offsets count for more at the input. After a static trim the clocked trip point was -0.4 mV to +3.9 mV away from zero over four mismatch samples at tt, and -1.7 mV away at ss_cold without mismatch. This shift does not depend on the previous input. The converter trims with clocked decisions in its in-transient search, so both slice benches now trim with clocked decisions and find their trip points the same way (doc/notes/slice-clocked-offset.md).
+
+## Top threshold at ss_cold
+
+With the clocked trim, slice_decision made no wrong decision at 33 LSB in the runs without mismatch and with two samples a corner. Without mismatch the trip point there sits at -1.06 mV from the threshold at ss_cold, +0.04 mV at tt and -0.20 mV at ff_hot, and with two mismatch samples a corner it lies between -3.24 mV and -0.35 mV. Stage 1's time constant of 1.1 ns at ss_cold therefore needed no change.
