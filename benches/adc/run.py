@@ -27,7 +27,7 @@ TRIMS = [f"trim_{name}_{bit}" for name in SLICES for bit in range(6)]
 CLOCK_DELAY = 0.3e-9
 FIRST_EDGE = CLOCK_DELAY + 25e-12
 PHASE_DELAY = 0.15e-9
-RESET_END = 12e-9
+RESET_END = 8e-9
 # The search takes 19 register edges after reset, about 105 ns; the first
 # staircase sample comes after CAL has fallen and the MUXes have settled.
 FIRST_STAIR_SAMPLE = 22
@@ -96,8 +96,9 @@ def deck(env, points, stop, start):
         f'.include "{ROOT}/design/slice.sp"',
         f'.include "{ROOT}/design/ancsub.sp"',
         "* Codes sit half an LSB from every threshold, so this run takes the looser",
-        "* tolerance that halves its CPU time. The slice benches keep the tight one.",
-        ".options reltol=1e-3",
+        "* tolerance and trapezoidal steps, which together cut its CPU time to less",
+        "* than half. The slice benches keep the project's tight tolerance and gear.",
+        ".options reltol=1e-3 method=trap",
         "",
         "* supplies, ladder ends and bias from the system",
         "vdda vdda 0 {vdd}",
