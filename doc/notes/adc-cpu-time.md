@@ -1,15 +1,28 @@
 # CPU time of the whole-converter transient
 
-A first probe of the converter (clock phases from ideal sources, all slices on transistors, about 3400 PSP devices) took 0.37 s a time step with the default solver, and 43 ms of it went into loading the device equations at each Newton iteration. KLU cut the factor and solve time to a few percent of the total but left the load time, so the device count and the number of time steps decide the run time.
+The adc bench is one transient of about 88 sample periods (the search, then 64 conversions) with every block on transistors. Its CPU time goes almost entirely into loading the PSP device equations at each Newton iteration, so the device count and the number of time steps set it. Every figure below comes from hand runs of the adc deck (schematic, tt), cut short at 15 ns or 30 ns, in one ngspice thread.
 
-| Options (6 ns of the probe) | Accepted steps | Transient CPU (s) |
-|---|---|---|
-| reltol 1e-4, tstep 20 ps | 517 | 100 |
-| reltol 1e-3, tstep 20 ps | 367 | 59 |
-| reltol 1e-3, tstep 20 ps, trtol 20 | 362 | 45 |
-| reltol 1e-3, tstep 100 ps | 232 | 44 |
-| reltol 1e-4, tstep 100 ps | 490 | 85 |
+## Device count
 
-The step count is set by the edges and the latches, not by trtol. ngspice caps the step at tstep, so the adc deck asks for 100 ps and lets the error control take smaller ones at the edges. It also runs at reltol 1e-3, because every staircase level lies half an LSB (6 mV) from its thresholds. The slice benches, which resolve trip points to 0.1 mV, keep the project's 1e-4.
+The first netlist had about 3700 MOS devices. Three changes brought it to about 2550: one shared MUX select driver in place of a decoder in each of the 23 reference MUXes (design/muxdrive.sp), the trim DAC's MSB as one 32-finger device in place of 32 instances (it draws the same mismatch, since the kit's sigma scales with the total area), and a leaner clock generator. At about 16 µs a device and iteration, that is 41 ms a Newton iteration.
 
-At those settings one 5 ns period costs about 37 s, so the roughly 90 periods of a run would take close to an hour with 3400 devices. The shared MUX select driver and a trim DAC of one device a bit remove about a third of the devices.
+## Time steps
+
+ngspice caps the step at tstep, so the deck asks for 100 ps and lets the error control take smaller steps at the edges. The step count is then set by the clock edges and the latches. A looser reltol (1e-3 against the project's 1e-4) and trapezoidal integration each save about a third.
+
+## The XSPICE elements lowered trtol
+
+Any XSPICE element in the deck doubled the number of accepted steps and raised the rejected ones several times, even one that never changes. We saw this with the adc deck, its logic taken out and CAL held high, over the first 30 ns:
+
+| Deck, reltol 1e-3 | Accepted steps | Rejected steps | Transient CPU |
+|---|---|---|---|
+| no XSPICE element, gear | 1262 | 334 | 279 s |
+| one adc_bridge on a constant node, gear | 2538 | 965 | 502 s |
+| no XSPICE element, trapezoidal | 903 | 135 | 194 s |
+| one adc_bridge on a constant node, trapezoidal | 1838 | 650 | 387 s |
+
+The cause is not the event-driven time-step control. ngspice lowers trtol from 7 to 1 whenever a deck holds an `A` card, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). A `.options trtol` line is overridden, which is why trtol seemed to change nothing. `set xtrtol=7` in the control block keeps the default, and doc/notes/xspice-time-steps.md gives the small decks that showed it. The adc deck sets it, so its transistors are integrated with the same error control as in every other bench of the project.
+
+## Where that leaves a run
+
+With trapezoidal steps at reltol 1e-3 and trtol 7 the probe above ran at about 6.5 s of CPU a nanosecond, which puts a whole run near 50 minutes, against the plan's 15 minutes. CI runs it seven times (tt, and two mismatch samples at each corner), in parallel on the CI machine's cores. The measured CPU time of each run is printed by the bench as cpu_seconds.
