@@ -65,10 +65,10 @@ let both = both[1,n-1]
 let k = 0
 while k < windows
   let inside = (t ge start + k * 5e-9) * (t lt start + (k + 1) * 5e-9)
-  let rises1 = mean(up1 * inside) * length(t)
-  let rises2 = mean(up2 * inside) * length(t)
-  let rises3 = mean(up3 * inside) * length(t)
-  let rises4 = mean(up4 * inside) * length(t)
+  let rises1 = floor(mean(up1 * inside) * length(t) + 0.5)
+  let rises2 = floor(mean(up2 * inside) * length(t) + 0.5)
+  let rises3 = floor(mean(up3 * inside) * length(t) + 0.5)
+  let rises4 = floor(mean(up4 * inside) * length(t) + 0.5)
   let wrong = abs(rises1 - 1) + abs(rises2 - 1) + abs(rises3 - 1) + abs(rises4 - 1)
   let overlap = vecmax(both * inside) gt 0
   let startup_phase_errors = startup_phase_errors + wrong + overlap

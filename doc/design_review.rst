@@ -36,7 +36,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - With wide degeneration the low half tail of a fine slice collapsed at ss_cold and at ff_hot.
      - serious
      - No wide degeneration. The pair sources stay at the common mode less VGS.
-     - ancsub:spec:staircase at ss_cold and ff_hot; the corner-crossing runs
+     - ancsub:spec:staircase at ss_cold and ff_hot; op_top bench; corner_crossings (pending)
    * - 6
      - Stage 1 gain near 0.5 made the raw offset about 14 mV, railed the trim in 3.6% of slices and gave a 0.46-step DAC error at the major carry.
      - serious
@@ -46,12 +46,12 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - PMOS MUX switches at the lowest tap had 0.05 V of overdrive at ss_cold.
      - minor
      - The ladder sits at the input level and the MUX uses NMOS switches that drive only follower gates.
-     - slice_offset at ss_cold (trip point at 33 LSB uses the top tap); the corner-crossing runs
+     - op_top bench (top MUX switch at ss_cold, doc/notes/ss-cold-margins.md); slice_offset at 33 LSB, which uses the top tap; corner_crossings (pending)
    * - 8
      - Calibration at power-up ran at an undefined common mode with the hold nodes near 0 V.
      - serious
      - The T/H keeps sampling during calibration and the hold capacitors are tied only during hold.
-     - startup bench; controller_calibration for the controller's reset test
+     - ancsub:spec:startup_phases and ancsub:spec:startup_hold (startup bench, from 0 V hold nodes and a supply ramp); controller_calibration for the controller's reset test
    * - 9
      - A sign reversal near Nyquist overran P2 by up to 0.4 ns at ss_cold.
      - serious
@@ -71,7 +71,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - Comparing each signal line with the reference line of its own polarity needed -0.05 V of tail headroom at ss_cold.
      - serious
      - Differential difference stage with identical signal and reference pairs at one common mode, long-channel pairs in weak inversion, headroom budgeted at the top threshold.
-     - ancsub:spec:staircase at ss_cold; ancsub:spec:residual_offset at 33 LSB; doc/notes/device-table.md
+     - ancsub:spec:staircase at ss_cold; ancsub:spec:residual_offset at 33 LSB; op_top bench at ss_cold (doc/notes/ss-cold-margins.md); doc/notes/device-table.md
    * - 13
      - The order 0, 63, 1, 62 changed sub-range only once, so reference follower settling after a MUX change was hardly tested.
      - serious (verification)
@@ -95,5 +95,5 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 17
      - The gain mismatch between the signal and reference paths (followers, degeneration resistors, tail currents) is not trimmed at zero input and was missing from the offset budget.
      - serious
-     - Not yet fixed. The terms are to be budgeted as one signal-to-reference gain error and confirmed by a longer recorded seed sweep.
+     - Not yet fixed. One slice_offset seed at ss_cold already shows -3.3 mV at 33 LSB against about -1 mV at 0 LSB, the signature of this case. The terms are to be budgeted as one signal-to-reference gain error and confirmed by a longer recorded seed sweep.
      - gain_mismatch_budget (pending); ancsub:spec:residual_offset at 33 LSB with 8 seeds a corner

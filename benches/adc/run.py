@@ -22,14 +22,12 @@ SEARCH_INPUT = -0.4
 SLICES = ["c0", "c1", "c2"] + [f"f{k}" for k in range(20)]
 TRIMS = [f"trim_{name}_{bit}" for name in SLICES for bit in range(6)]
 
-# The supplies ramp up in the first nanosecond with the clock held low. The
-# counter starts in state 00 (p1) and steps on each rising clock edge, so p1
-# falls about one clock-to-phase delay after every fourth edge.
-SUPPLY_RAMP = 1e-9
-CLOCK_DELAY = 2.8e-9
+# The counter starts in state 00 (p1) and steps on each rising clock edge, so
+# p1 falls about one clock-to-phase delay after every fourth edge.
+CLOCK_DELAY = 0.3e-9
 FIRST_EDGE = CLOCK_DELAY + 25e-12
 PHASE_DELAY = 0.15e-9
-RESET_END = 10.5e-9
+RESET_END = 8e-9
 # The search takes 19 register edges after reset, about 105 ns; the first
 # staircase sample comes after CAL has fallen and the MUXes have settled.
 FIRST_STAIR_SAMPLE = 22
@@ -102,14 +100,11 @@ def deck(env, points, stop, start):
         ".options reltol=1e-3",
         "",
         "* supplies, ladder ends and bias from the system",
-        "* The converter starts from 0 V with its supplies ramping, as at power-up,",
-        "* because the operating point of the whole converter does not converge at",
-        "* every corner and sample.",
-        f"vdda vdda 0 pwl(0 0 {SUPPLY_RAMP:.1e} {{vdd}})",
-        f"vddd vddd 0 pwl(0 0 {SUPPLY_RAMP:.1e} {{vddd}})",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
         "vrefp vrefp 0 0.41625",
         "vrefn vrefn 0 0.00375",
-        f"vbiassrc biassrc 0 pwl(0 0 {SUPPLY_RAMP:.1e} {{vdd}})",
+        "vbiassrc biassrc 0 {vdd}",
         "ibias biassrc ibias 20u",
         "",
         "* 800 MHz clock and the input, each through 50 ohm",
@@ -121,7 +116,7 @@ def deck(env, points, stop, start):
         "rinn innsrc vinn 50",
         "",
         f"xdut vinp vinn vrefp vrefn clk4x ibias cal {' '.join(TRIMS)} {' '.join(outputs)} ckd vdda vddd 0 ancsub",
-        "* The TSPC counter has no DC state, so it starts in state 00.",
+        "* The TSPC counter has no DC solution, so it starts in state 00.",
         ".ic v(xdut.xclock.a)=0 v(xdut.xclock.b)=0",
         "",
         "* controller inputs, 5 fF each",
@@ -143,7 +138,7 @@ def deck(env, points, stop, start):
         "* this puts back the default that every other bench runs with.",
         "set xtrtol=7",
         f"save {' '.join(WAVES)} {' '.join(TRIMS)} i(vdda) i(vddd)",
-        f"tran 100p {stop:.5e} uic",
+        f"tran 100p {stop:.5e}",
         f"meas tran idda avg i(vdda) from={start:.5e} to={stop:.5e}",
         f"meas tran iddd avg i(vddd) from={start:.5e} to={stop:.5e}",
         f"wrdata trims.txt {' '.join(TRIMS)}",
