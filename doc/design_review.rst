@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more with the same brief after the fixes. A second, separate reading of the revised plan added cases 15 to 17. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending.
+The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more with the same brief after the fixes. A second, separate reading of the revised plan added cases 15 to 17. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending. The whole-converter rows (staircase, missing codes, power) and the adc bench are built but not yet run to the end, so every finding covered by them waits on ``adc_bench`` in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,25 @@ Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitiz
 
 ## Results at tt
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists yet), from the first complete CI pass of `signoff run signoff/ancsub.toml` on this repository (the benches named), unless the row says otherwise. The whole-converter figures are missing because its bench has not completed a run yet (signoff/pending).
+
+| Figure | Value at tt | Limit | Run | Source |
+|---|---|---|---|---|
+| Staircase code error, missing codes | not measured yet | 1 LSB, 0 codes | adc bench, not in the configuration yet | |
+| VDDA power | not measured yet (plan 9.0 mW) | 12 mW | adc bench, not in the configuration yet | |
+| Residual offset after trim, worst of -2, 0, 16, 17, 33 LSB | -2.94 mV to -0.19 mV over 8 seeds | ±3.125 mV | slice_offset, 8 mismatch samples | schematic |
+| Offset before trim | -24.9 mV to +24.8 mV over 8 seeds (reported) | ±25 mV (stretch) | slice_offset | schematic |
+| Largest trim DAC step error | 0.25 step | 0.5 step (plan) | slice_offset | schematic |
+| Wrong decisions 1 mV from the trip point after full scale | 0 in 4 seeds | 0 | slice_decision | schematic |
+| THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.2 dBc (-66.7 at ss_cold, -62.5 at ff_hot) | -50 dBc | th_thd | schematic |
+| Follower gain | 0.976 (0.974 ss_cold, 0.975 ff_hot) | | th_thd | schematic |
+| T/H differential gain error | 0.07% (0.35% ss_cold, 0.44% ff_hot) | | front_gain, by hand (`signoff sim ... front_gain`) | schematic |
+| Hold nodes settled after power-up | 0.64 periods | 4 periods (own row) | startup | schematic |
+| VDDD power of the clock generator | 0.65 mW | | hand bench of doc/notes/logic-clockgen.md | schematic |
+
+At ss_cold one of the 24 slice_offset runs misses the residual limit (-3.31 mV at 33 LSB) and two of the 12 slice_decision runs make one wrong decision; both stand in signoff/pending.
+
+The CPU time of one adc run at tt is not measured yet. Probe runs of its deck cost about 9 s of CPU a nanosecond with gear, so a run of about 88 periods is estimated near an hour, against the plan's 15 minutes (doc/notes/adc-cpu-time.md). A whole run of `.ci/run` on a clean clone on this 8-core machine, with ../shared beside it and the adc bench not yet in the configuration, took 8 minutes of wall time and ended in SIGNOFF OPEN.
 
 ## Running it
 

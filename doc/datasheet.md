@@ -43,3 +43,17 @@ The controller registers C and F on the rising edge of CKD. It removes bubbles b
 ## Calibration
 
 With CAL high the T/H keeps sampling and ties its two hold capacitors during hold, only the positive line's straight swap switch conducts, the fine lines stay tied, and every reference MUX puts VRCM on both of its outputs. Every slice then sees zero input through its own reference followers. The coarse latches fire in P4 with the fine ones, so the tied lines have settled. The mismatch of the two signal followers stays in the coarse trims and becomes one uniform offset of the converter.
+
+## Measured so far
+
+All figures are from the schematic, from the benches named, in the first complete CI pass of `signoff run signoff/ancsub.toml`. The whole converter has not completed a run yet, so its staircase, missing codes and power are not measured.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.2 dBc | -66.7 dBc | -62.5 dBc | th_thd |
+| Follower gain | 0.976 | 0.974 | 0.975 | th_thd |
+| Residual offset after trim, worst over 8 seeds | -2.94 mV | -3.31 mV | -2.94 mV | slice_offset |
+| Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 1 in two seeds | 0 | slice_decision |
+| Hold nodes settled after power-up | 0.64 periods | 1.45 periods | 0.11 periods | startup |
+
+The limits are the specification's: THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision.

@@ -25,4 +25,4 @@ The cause is not the event-driven time-step control. ngspice lowers trtol from 7
 
 ## Where that leaves a run
 
-With trapezoidal steps at reltol 1e-3 and trtol 7 the probe above ran at about 6.5 s of CPU a nanosecond, and with gear at about 9 s. Trapezoidal steps failed in one mismatch run (doc/notes/adc-power-up-start.md), so the bench uses gear, which puts a whole run near an hour against the plan's 15 minutes. CI runs it seven times (tt, and two mismatch samples at each corner), in parallel on the CI machine's cores. The measured CPU time of each run is printed by the bench as cpu_seconds.
+With trapezoidal steps at reltol 1e-3 and trtol 7 the probe above ran at about 6.5 s of CPU a nanosecond, and with gear at about 9 s. Trapezoidal steps failed in one mismatch run (doc/notes/adc-power-up-start.md), so the bench uses gear, which puts a whole run near an hour against the plan's 15 minutes. No run has completed yet, so this is an estimate from the probes, not a measured run. Once it is in the configuration, CI will run it seven times (tt, and two mismatch samples at each corner), in parallel on the machine's cores. The bench prints the CPU time of each run as cpu_seconds.

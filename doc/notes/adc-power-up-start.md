@@ -1,5 +1,14 @@
-# Whole-converter runs start from a supply ramp
+# Whole-converter runs: operating point and start-up
 
-The first complete CI run of the adc bench lost two of its seven runs. At ss_cold with mismatch seed 2 the operating point did not converge: dynamic gmin stepping, true gmin stepping and source stepping all failed, and so did ngspice's transient fallback. Raising itl1 to 500 or starting with spice3 gmin stepping did not help in hand runs of the same deck. At tt with seed 2 the run stopped at 144 ns with "timestep too small" under trapezoidal integration.
+The whole-converter bench (benches/adc/run.py) has not yet completed a run, and it is kept out of the sign-off configuration until it does. These are the failures met so far, all schematic, in the runs of the first complete CI pass and in hand runs of the same decks.
 
-A converter with 23 latches, a dynamic counter and four bootstrap circuits has many nodes without a well-defined DC state, so the operating point is the wrong place to start. The adc bench now starts with `uic` from 0 V, ramps VDDA, VDDD and the bias source up in the first nanosecond, and holds the clock low until 2.8 ns. The counter's two state nodes start at 0 through `.ic`, so the phases still come in the expected order, and the bench checks every sampling instant against it. The startup bench shows the same power-up at every corner. The seed-2 deck at ss_cold then ran without trouble (8 ns by hand, 7 s of CPU a nanosecond). The bench also went back to gear integration, the project's default, because the trapezoidal failure came mid-run where a rerun would cost an hour.
+| Start | What happened |
+|---|---|
+| Operating point, trapezoidal steps | At ss_cold, mismatch seed 2, the operating point did not converge: dynamic and true gmin stepping, source stepping and ngspice's transient fallback all failed. At tt, seed 2, the run stopped at 144 ns with "timestep too small". |
+| Operating point, gear, by hand | The ss_cold seed-2 deck still failed: itl1 = 500, spice3 gmin stepping and a .nodeset on vbn and vbp did not help. |
+| `uic` from 0 V with a supply ramp, gear | At tt the run stopped at 170 ns with "timestep too small". Before that the trim search railed every code (0 for the coarse slices, 63 for the fine ones), because the converter was never biased (below). |
+| `uic` with `.ic` on the bias nodes | The bias nodes fell to a few tens of mV within 1 ns. |
+
+The bias lines explain the `uic` runs. vbn carries the gates of every tail in 23 slices, about 40 pF, and it is charged through the 20 µA reference, while each trim DAC's local reference is a diode of 0.8 µA on the gates of its 64 long units. From 0 V these need microseconds, longer than the whole run, so the followers sat at about 0.2 V above their inputs instead of 0.43 V and the slices had almost no tail current. An `.ic` on those nodes does not help, because under `uic` the PSP instances start with no gate charge, and the node shares its charge with them at the first step.
+
+The bench now starts from the operating point again (gear, reltol 1e-3, trtol 7). What is left to do is a start that is both converged and biased at every corner and sample, for example an operating point with the latches and the counter held by `.ic` (without `uic`, which clamps the nodes only during the operating point), or a bias chain with a start-up current that charges its lines in nanoseconds, which a real power-up would also want.

@@ -15,3 +15,7 @@ The hold nodes reach their inputs within the first track phase after the ramp at
 ## Failures met
 
 - The first version required the hold nodes to stay within 5 mV of their inputs at every time point after the ramp. It never passed, because every sampling edge drops both hold nodes by 24 mV to 46 mV (charge injection and clock feedthrough of the sampling switches). This is a steady common-mode pedestal, not a start-up error, so the settling is now read at the sampling instants and the pedestal is printed on its own as hold_pedestal_mv (1 ns after the last sampling edge). The pedestal moves the followers' common mode away from that of the reference followers, which stage 1 of the slices must absorb.
+
+## Rounding of the phase count
+
+The first CI pass failed the startup_phases row at ff_hot with 2.7e-15 errors. The bench counted rising edges as the mean of a 0/1 vector times its length, which is a whole number only up to rounding. Each count is now rounded to the nearest integer before it is compared with 1, and the same deck at ff_hot gives 0 (`signoff sim signoff/ancsub.toml startup --corner ff_hot --samples 0`).
