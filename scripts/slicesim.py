@@ -1,4 +1,4 @@
-"""Testbench of one fine slice in an interactive ngspice session.
+"""Testbench of one fine slice in an interactive ngspice sim.
 
 The slice sits behind its reference MUX, two reference followers and two
 signal followers, with bias from the bias cell. Static decisions change the
@@ -79,7 +79,7 @@ xslice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q vbn vdda 0 slice
 """
 
 
-class SliceSession:
+class SliceSim:
     """One ngspice process holding the slice testbench; one mismatch draw."""
 
     def __init__(self, folder):
@@ -163,7 +163,7 @@ class SliceSession:
     def dynamic(self, code, threshold, previous, x):
         """Decision at x in the second period after an input of previous in the first.
 
-        This leaves the session in an unknown mode, so set_clocked must follow
+        This leaves the sim in an unknown mode, so set_clocked must follow
         before any further reads_one.
         """
         self.clocked = None

@@ -10,7 +10,7 @@ from slicetrim import THRESHOLDS, offsets, trim  # noqa: E402
 STEP = 0.00116
 
 
-class FakeSession:
+class FakeSim:
     """Slice whose trip point is threshold + error(threshold) + (code - 32) steps,
     with an extra error in the calibration state."""
 
@@ -42,7 +42,7 @@ class FakeSession:
 
 def test_offsets_known_errors():
     errors = {-2: 0.0031, 0: 0.0025, 16: 0.0012, 17: 0.0009, 33: -0.0004}
-    found = offsets(FakeSession(errors), 0.0, dict.fromkeys(THRESHOLDS, 0.0), (0.045, 0.003), (9, 4))
+    found = offsets(FakeSim(errors), 0.0, dict.fromkeys(THRESHOLDS, 0.0), (0.045, 0.003), (9, 4))
     for threshold, error in errors.items():
         assert found[threshold] == pytest.approx(error, abs=0.4e-3)
 
@@ -50,28 +50,28 @@ def test_offsets_known_errors():
 def test_offsets_follow_guesses_and_move_out():
     # the errors change by 6 mV from threshold 0 to 33, twice the window
     errors = {-2: -0.0101, 0: -0.010, 16: -0.013, 17: -0.0132, 33: -0.016}
-    found = offsets(FakeSession(errors), -0.010, dict.fromkeys(THRESHOLDS, 0.0), (0.002, 0.002), (5, 5))
+    found = offsets(FakeSim(errors), -0.010, dict.fromkeys(THRESHOLDS, 0.0), (0.002, 0.002), (5, 5))
     for threshold, error in errors.items():
         assert found[threshold] == pytest.approx(error, abs=0.07e-3)
-    guessed = offsets(FakeSession(errors), 0.0, errors, (0.045, 0.002), (10, 5))
+    guessed = offsets(FakeSim(errors), 0.0, errors, (0.045, 0.002), (10, 5))
     assert guessed[33] == pytest.approx(-0.016, abs=0.07e-3)
 
 
 def test_trim_searches_clocked_in_cal_state():
-    session = FakeSession({threshold: -0.0105 for threshold in THRESHOLDS})
-    code = trim(session)
+    sim = FakeSim({threshold: -0.0105 for threshold in THRESHOLDS})
+    code = trim(sim)
     # trip at code c is -10.5 mV + (c - 32) steps: code 41 is the last below zero
     assert code == 41
-    assert session.clocked
-    assert session.static_decisions == 0
-    assert session.cal_decisions == 6
-    assert session.state["cal"] is False and session.state["code"] == 41
+    assert sim.clocked
+    assert sim.static_decisions == 0
+    assert sim.cal_decisions == 6
+    assert sim.state["cal"] is False and sim.state["code"] == 41
 
 
 def test_trim_residual_lies_below_zero_by_up_to_a_step():
     for offset in (-0.0105, -0.0003, 0.0002, 0.0111):
-        session = FakeSession({threshold: offset for threshold in THRESHOLDS})
-        code = trim(session)
+        sim = FakeSim({threshold: offset for threshold in THRESHOLDS})
+        code = trim(sim)
         residual = offset + (code - 32) * STEP
         assert -STEP <= residual < 0
 
@@ -79,6 +79,6 @@ def test_trim_residual_lies_below_zero_by_up_to_a_step():
 def test_trim_cal_shift_centres_residual():
     # half a step lower in the calibration state centres what remains
     for offset in (-0.0105, -0.0003, 0.0002, 0.0111):
-        session = FakeSession({threshold: offset for threshold in THRESHOLDS}, cal_error=-STEP / 2)
-        code = trim(session)
+        sim = FakeSim({threshold: offset for threshold in THRESHOLDS}, cal_error=-STEP / 2)
+        code = trim(sim)
         assert abs(offset + (code - 32) * STEP) <= STEP / 2

@@ -6,35 +6,35 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
 from slicemeas import dac_step_error, worst_signed  # noqa: E402
-from slicesim import SliceSession  # noqa: E402
+from slicesim import SliceSim  # noqa: E402
 from slicetrim import THRESHOLDS, offsets, trim, trip  # noqa: E402
 
 
 def main():
-    session = SliceSession(os.environ["SIGNOFF_DIR"])
+    sim = SliceSim(os.environ["SIGNOFF_DIR"])
     try:
         # trip points from clocked decisions, each after a period of the same input
-        session.set_clocked(True)
-        session.set_static(code=32)
+        sim.set_clocked(True)
+        sim.set_static(code=32)
         none = dict.fromkeys(THRESHOLDS, 0.0)
-        raw = offsets(session, 0.0, none, (0.045, 0.003), (9, 4))
-        code = trim(session)
-        residual = offsets(session, 0.0, raw, (0.002, 0.002), (5, 5))
+        raw = offsets(sim, 0.0, none, (0.045, 0.003), (9, 4))
+        code = trim(sim)
+        residual = offsets(sim, 0.0, raw, (0.002, 0.002), (5, 5))
 
         # The DAC steps are a DC property, so static decisions serve. The major
         # carry step is taken against the mean step from code 0 to 63.
-        session.set_clocked(False)
+        sim.set_clocked(False)
         trips = {}
         for test_code, centre, half_width, steps in ((32, raw[0], 0.006, 7), (31, None, 0.001, 5), (63, None, 0.004, 6)):
             if centre is None:
                 centre = trips[32] + (test_code - 32) * 0.00116
-            session.set_static(code=test_code)
-            trips[test_code] = trip(session, 0, centre, half_width, steps)
-        session.set_static(code=0)
-        trips[0] = trip(session, 0, trips[32] - (trips[63] - trips[32]) * 32 / 31, 0.003, 5)
+            sim.set_static(code=test_code)
+            trips[test_code] = trip(sim, 0, centre, half_width, steps)
+        sim.set_static(code=0)
+        trips[0] = trip(sim, 0, trips[32] - (trips[63] - trips[32]) * 32 / 31, 0.003, 5)
         step_error = dac_step_error(trips)
     finally:
-        session.close()
+        sim.close()
 
     for threshold in sorted(raw):
         label = f"m{-threshold}" if threshold < 0 else str(threshold)
@@ -45,7 +45,7 @@ def main():
     print(f"raw_offset_mv = {worst_signed(raw.values()) * 1e3:.3f}")
     print(f"residual_offset_mv = {worst_signed(residual.values()) * 1e3:.3f}")
     print(f"dac_step_error_steps = {step_error:.3f}")
-    print(f"decisions = {session.decisions}")
+    print(f"decisions = {sim.decisions}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

@@ -37,7 +37,7 @@ Every figure below is from the schematic (no layout exists yet), from the first 
 
 At ss_cold one of the 24 slice_offset runs misses the residual limit (-3.31 mV at 33 LSB) and two of the 12 slice_decision runs make one wrong decision; both stand in signoff/pending.
 
-The CPU time of one adc run at tt is not measured yet. Probe runs of its deck cost about 9 s of CPU a nanosecond with gear, so a run of about 88 periods is estimated near an hour, against the plan's 15 minutes (doc/notes/adc-cpu-time.md). A whole run of `.ci/run` on a clean clone on this 8-core machine, with ../shared beside it and the adc bench not yet in the configuration, took 8 minutes of wall time and ended in SIGNOFF OPEN.
+The CPU time of one adc run at tt is not measured yet. Probe runs of its deck cost about 9 s of CPU a nanosecond with gear, so a run of about 88 periods is estimated near an hour, against the plan's 15 minutes (doc/notes/adc-cpu-time.md). A whole run of `.ci/run` on a clean clone on this 8-core machine, with the locked limits beside it and the adc bench not yet in the configuration, took 8 minutes of wall time and ended in SIGNOFF OPEN.
 
 ## Running it
 
