@@ -53,14 +53,13 @@ def environment():
 
 
 def link_objects(folder):
-    """ngspice lowers the case of sim_args paths, so each object is linked in under a plain name."""
-    for name in ("adc_logic",):
-        built = ROOT / "build" / f"{name}.vvp"
-        if not built.is_file():
-            fail(f"{built} is missing; run make first")
-        place = Path(folder, f"{name}.vvp")
-        place.unlink(missing_ok=True)
-        place.symlink_to(built)
+    """ngspice lowers the case of sim_args paths, so the object is linked in under a plain name."""
+    built = ROOT / "build" / "adc_logic.vvp"
+    if not built.is_file():
+        fail(f"{built} is missing; run make first")
+    place = Path(folder, "adc_logic.vvp")
+    place.unlink(missing_ok=True)
+    place.symlink_to(built)
 
 
 def nominal_sample(index):

@@ -33,7 +33,6 @@ Every figure below is from the schematic (no layout exists yet), from the first 
 | Follower gain | 0.976 (0.974 ss_cold, 0.975 ff_hot) | | th_thd | schematic |
 | T/H differential gain error | 0.07% (0.35% ss_cold, 0.44% ff_hot) | | front_gain, by hand (`signoff sim ... front_gain`) | schematic |
 | Hold nodes settled after power-up | 0.64 periods | 4 periods (own row) | startup | schematic |
-| VDDD power of the clock generator | 0.65 mW | | hand bench of doc/notes/logic-clockgen.md | schematic |
 
 At ss_cold one of the 24 slice_offset runs misses the residual limit (-3.31 mV at 33 LSB) and two of the 12 slice_decision runs make one wrong decision; both stand in signoff/pending.
 
