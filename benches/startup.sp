@@ -19,7 +19,7 @@ vsn sn 0 0.185
 rsp sp vinp 50
 rsn sn vinn 50
 
-xclk clk4x cal p1 p2 p3 p4 ckc ckf swen ckd vddd 0 clockgen
+xclk clk4x cal p1 p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
 xth vinp vinn holdp holdn p1 cal vdda 0 th
 xfp holdp outp vbp vdda 0 follower m=16
 xfn holdn outn vbp vdda 0 follower m=16
@@ -29,11 +29,12 @@ xlop outp 0 cparasitic c=0.5p
 xlon outn 0 cparasitic c=0.5p
 xlckf ckf 0 cparasitic c=400f
 xlp1 p1 0 cparasitic c=50f
-xlp2 p2 0 cparasitic c=200f
+xlp2 p2 0 cparasitic c=30f
+xlrstf rstf 0 cparasitic c=200f
 xlp3 p3 0 cparasitic c=30f
 xlp4 p4 0 cparasitic c=30f
 xlckc ckc 0 cparasitic c=60f
-xlsw swen 0 cparasitic c=30f
+xlrstc rstc 0 cparasitic c=120f
 xlckd ckd 0 cparasitic c=50f
 
 .ic v(holdp)=0 v(holdn)=0

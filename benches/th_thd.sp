@@ -14,9 +14,10 @@ vsn sn 0 sin(0.21 -0.2 {fin})
 rsp sp vinp 50
 rsn sn vinn 50
 
-* phases: p1 high 1.2 ns, swen from p2 + 0.6 ns to the next p1
+* phases: p1 high 1.2 ns, swen from the coarse decision (about p2 + 0.75 ns)
+* until just after the next p1 rises
 vp1 p1 0 pulse(0 {vdd} 0.5n 50p 50p 1.15n 5n)
-vswen swen 0 pulse(0 {vdd} 2.35n 50p 50p 3.05n 5n)
+vswen swen 0 pulse(0 {vdd} 2.5n 50p 50p 3.05n 5n)
 vcal cal 0 0
 
 * sign as the coarse slice would set it at p2 + 0.4 ns
@@ -102,7 +103,8 @@ xcfn finen 0 cparasitic c=300f
 .control
 tran 5p 330n 0 20p
 
-* 64 samples after two warm-up periods, at the coarse and the fine read times
+* 64 samples after two warm-up periods, at the coarse latch (p2 + 0.4 ns) and
+* the fine latch (p4 + 0.4 ns)
 let half = mean(v(vdda)) / 2
 let hold = vector(64)
 let coarse = vector(64)
@@ -111,7 +113,7 @@ let swapped = vector(64)
 let k = 0
 while k < 64
   let tc = 2.15e-9 + (k + 2) * 5e-9
-  let tf = 4.25e-9 + (k + 2) * 5e-9
+  let tf = 4.65e-9 + (k + 2) * 5e-9
   meas tran hp find v(holdp) at=$&tc
   meas tran hn find v(holdn) at=$&tc
   meas tran cp find v(outp) at=$&tc

@@ -1,6 +1,6 @@
 * Clock generator, CLK4X to four 1.25 ns phases and the latch clocks
 
-.subckt clockgen clk4x cal p1 p2 p3 p4 ckc ckf swen ckd vddd vss
+.subckt clockgen clk4x cal p1 p2 p3 p4 ckc ckf rstc rstf ckd vddd vss
 
 * clock input buffer
 xmn1 ckb clk4x vss vss sg13_lv_nmos w=0.5u l=0.13u  $ small load on the clock source
@@ -99,83 +99,116 @@ xmp80 p4_n b vddd vddd sg13_lv_pmos w=1u l=0.13u
 xmn81 p4 p4_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmp82 p4 p4_n vddd vddd sg13_lv_pmos w=3u l=0.13u
 
-* fine latch clock, the complement of a
-xmn83 ckf_d0 ab vss vss sg13_lv_nmos w=0.3u l=0.3u  $ slow stage, ckf falls about 0.1 ns after p1
-xmp84 ckf_d0 ab vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xmn85 ckf_b0 ckf_d0 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xmp86 ckf_b0 ckf_d0 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xmn87 ckf_b1 ckf_b0 vss vss sg13_lv_nmos w=3u l=0.13u
-xmp88 ckf_b1 ckf_b0 vddd vddd sg13_lv_pmos w=6u l=0.13u
-xmn89 ckf ckf_b1 vss vss sg13_lv_nmos w=12u l=0.13u  $ 20 latch clocks and 150 fF of wire
-xmp90 ckf ckf_b1 vddd vddd sg13_lv_pmos w=24u l=0.13u
+* fine latch clock
+* A negative-edge master-slave flip-flop samples ab, so ckf rises half a CLK4X
+* period after p4 starts and falls half a period after p2 starts. Its input
+* changes only while CLK4X is high, so the counter's evaluation glitch never
+* reaches the slave.
+xmn83 ckn ck vss vss sg13_lv_nmos w=1u l=0.13u
+xmp84 ckn ck vddd vddd sg13_lv_pmos w=2u l=0.13u
+xmn85 fm ck ab vss sg13_lv_nmos w=0.5u l=0.13u  $ master, open while CLK4X is high
+xmp86 fm ckn ab vddd sg13_lv_pmos w=0.5u l=0.13u
+xmn87 fmb fm vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp88 fmb fm vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmn89 fs ckn fmb vss sg13_lv_nmos w=0.5u l=0.13u  $ slave, open while CLK4X is low
+xmp90 fs ck fmb vddd sg13_lv_pmos w=0.5u l=0.13u
+xmn91 ckf_b0 fs vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmp92 ckf_b0 fs vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+xmn93 ckf_b1 ckf_b0 vss vss sg13_lv_nmos w=2.7u l=0.13u
+xmp94 ckf_b1 ckf_b0 vddd vddd sg13_lv_pmos w=5.4u l=0.13u
+xmn95 ckf ckf_b1 vss vss sg13_lv_nmos w=12u l=0.13u  $ 20 latch clocks and 150 fF of wire
+xmp96 ckf ckf_b1 vddd vddd sg13_lv_pmos w=24u l=0.13u
 
-* delay of a for the coarse latch clock
-xmn91 ad0 a vss vss sg13_lv_nmos w=0.3u l=0.3u  $ slow stage
-xmp92 ad0 a vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xcd2 ad0 vss cap_cmim w=1.95u l=1.95u  $ MIM load sets the 0.4 ns
-xmn93 ad1 ad0 vss vss sg13_lv_nmos w=0.3u l=0.3u
-xmp94 ad1 ad0 vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xcd3 ad1 vss cap_cmim w=1.95u l=1.95u
-xmn95 ad2 ad1 vss vss sg13_lv_nmos w=0.3u l=0.3u
-xmp96 ad2 ad1 vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xcd4 ad2 vss cap_cmim w=1.95u l=1.95u
-xmn97 ad3 ad2 vss vss sg13_lv_nmos w=0.3u l=0.3u
-xmp98 ad3 ad2 vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xcd5 ad3 vss cap_cmim w=1.95u l=1.95u
-xmn99 a04_b ad3 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ restores the slow edge before the NAND stack
-xmp100 a04_b ad3 vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn101 a04 a04_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp102 a04 a04_b vddd vddd sg13_lv_pmos w=1u l=0.13u
+* coarse timing source, a in conversion and b with cal high
+xmn97 calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp98 calb cal vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmn99 xn a xn_s0 vss sg13_lv_nmos w=1u l=0.13u
+xmn100 xn_s0 calb vss vss sg13_lv_nmos w=1u l=0.13u
+xmn101 xn b xn_s1 vss sg13_lv_nmos w=1u l=0.13u
+xmn102 xn_s1 cal vss vss sg13_lv_nmos w=1u l=0.13u
+xmp103 xn_p a vddd vddd sg13_lv_pmos w=2u l=0.13u
+xmp104 xn_p calb vddd vddd sg13_lv_pmos w=2u l=0.13u
+xmp105 xn b xn_p vddd sg13_lv_pmos w=2u l=0.13u
+xmp106 xn cal xn_p vddd sg13_lv_pmos w=2u l=0.13u
+xmn107 x xn vss vss sg13_lv_nmos w=1u l=0.13u
+xmp108 x xn vddd vddd sg13_lv_pmos w=2u l=0.13u
 
-* coarse latch clock
-xmn103 calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp104 calb cal vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn105 ckc_n1 a ckc_n1_s0 vss sg13_lv_nmos w=1.5u l=0.13u  $ p2 + 0.4 ns to the end of p3
-xmn106 ckc_n1_s0 a04 ckc_n1_s1 vss sg13_lv_nmos w=1.5u l=0.13u
-xmn107 ckc_n1_s1 calb vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmp108 ckc_n1 a vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmp109 ckc_n1 a04 vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmp110 ckc_n1 calb vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn111 ckc_n2 ab ckc_n2_s0 vss sg13_lv_nmos w=2u l=0.13u  $ p4 with cal high
-xmn112 ckc_n2_s0 abd ckc_n2_s1 vss sg13_lv_nmos w=2u l=0.13u
-xmn113 ckc_n2_s1 b ckc_n2_s2 vss sg13_lv_nmos w=2u l=0.13u
-xmn114 ckc_n2_s2 cal vss vss sg13_lv_nmos w=2u l=0.13u
-xmp115 ckc_n2 ab vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmp116 ckc_n2 abd vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmp117 ckc_n2 b vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmp118 ckc_n2 cal vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn119 ckc_x ckc_n1 ckc_x_s0 vss sg13_lv_nmos w=1u l=0.13u
-xmn120 ckc_x_s0 ckc_n2 vss vss sg13_lv_nmos w=1u l=0.13u
-xmp121 ckc_x ckc_n1 vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmp122 ckc_x ckc_n2 vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn123 ckc_b0 ckc_x vss vss sg13_lv_nmos w=0.75u l=0.13u
-xmp124 ckc_b0 ckc_x vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xmn125 ckc ckc_b0 vss vss sg13_lv_nmos w=3u l=0.13u  $ 3 latch clocks and 50 fF of wire
-xmp126 ckc ckc_b0 vddd vddd sg13_lv_pmos w=6u l=0.13u
+* x delayed, so ckc rises with p2
+xmn109 xd0 x vss vss sg13_lv_nmos w=0.3u l=0.3u  $ slow stage
+xmp110 xd0 x vddd vddd sg13_lv_pmos w=0.6u l=0.3u
+xcd2 xd0 vss cap_cmim w=1.85u l=1.85u  $ MIM load sets the delay
+xmn111 xd1 xd0 vss vss sg13_lv_nmos w=0.3u l=0.3u
+xmp112 xd1 xd0 vddd vddd sg13_lv_pmos w=0.6u l=0.3u
+xcd3 xd1 vss cap_cmim w=1.85u l=1.85u
+xmn117 x04_b xd1 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ restores the slow edge
+xmp118 x04_b xd1 vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmn119 x04 x04_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp120 x04 x04_b vddd vddd sg13_lv_pmos w=1u l=0.13u
 
-* swap enable
-* swen = p4 or ckc delayed by about 0.3 ns. It tracks the coarse latch clock, so the swap
-* closes after the coarse decision at every corner, and falls with p4 before p1 rises.
-xmn127 swd0 ckc_b0 vss vss sg13_lv_nmos w=0.3u l=0.3u  $ slow stage
-xmp128 swd0 ckc_b0 vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xcd6 swd0 vss cap_cmim w=1.6u l=1.6u  $ MIM load sets the 0.3 ns
-xmn129 ckcd_b swd0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp130 ckcd_b swd0 vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn131 swen p4_n swen_s0 vss sg13_lv_nmos w=2u l=0.13u  $ swap driver, about 30 fF
-xmn132 swen_s0 ckcd_b vss vss sg13_lv_nmos w=2u l=0.13u
-xmp133 swen p4_n vddd vddd sg13_lv_pmos w=2u l=0.13u
-xmp134 swen ckcd_b vddd vddd sg13_lv_pmos w=2u l=0.13u
+* coarse latch clock, x and x delayed
+xmn121 ckc_n x ckc_n_s0 vss sg13_lv_nmos w=1.5u l=0.13u
+xmn122 ckc_n_s0 x04 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmp123 ckc_n x vddd vddd sg13_lv_pmos w=1.5u l=0.13u
+xmp124 ckc_n x04 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
+xmn125 ckc ckc_n vss vss sg13_lv_nmos w=3u l=0.13u  $ 3 latch clocks and 50 fF of wire
+xmp126 ckc ckc_n vddd vddd sg13_lv_pmos w=6u l=0.13u
+
+* Coarse preamplifier reset, not x and not b delayed: p1 in conversion, p1
+* and p2 with cal high. It falls on x, the edge that also starts the delay to
+* ckc, so the coarse preamplifiers amplify for the same time in both modes.
+xmn127 rstc_n xn rstc_n_s vss sg13_lv_nmos w=1u l=0.13u
+xmn128 rstc_n_s bbd vss vss sg13_lv_nmos w=1u l=0.13u
+xmp129 rstc_n xn vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmp130 rstc_n bbd vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmn131 rstc_b0 rstc_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmp132 rstc_b0 rstc_n vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+xmn133 rstc_b1 rstc_b0 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmp134 rstc_b1 rstc_b0 vddd vddd sg13_lv_pmos w=3u l=0.13u
+xmn135 rstc rstc_b1 vss vss sg13_lv_nmos w=4u l=0.13u  $ 3 reset inputs and wire
+xmp136 rstc rstc_b1 vddd vddd sg13_lv_pmos w=8u l=0.13u
 
 * register clock, rising with p2
-xmn135 ckd_b0 p2_b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp136 ckd_b0 p2_b0 vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn137 ckd ckd_b0 vss vss sg13_lv_nmos w=2u l=0.13u  $ 50 fF to the controller
-xmp138 ckd ckd_b0 vddd vddd sg13_lv_pmos w=4u l=0.13u
+xmn137 ckd_b0 p2_b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp138 ckd_b0 p2_b0 vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmn139 ckd ckd_b0 vss vss sg13_lv_nmos w=2u l=0.13u  $ 50 fF to the controller
+xmp140 ckd ckd_b0 vddd vddd sg13_lv_pmos w=4u l=0.13u
 
 * wire loads
 xcw7 ckf vss cparasitic c=150f  $ wire estimate
 xcw8 p2 vss cparasitic c=150f  $ wire estimate
 xcw9 p1 vss cparasitic c=50f  $ wire estimate
 xcw10 ckc vss cparasitic c=50f  $ wire estimate
+xcw11 rstc vss cparasitic c=50f  $ wire estimate
 
+* Fine preamplifier reset, from p2 until about 0.35 ns after the falling
+* CLK4X edge inside p3. It covers the swap and the reference MUX change, so
+* the fine preamplifiers start from zero on settled inputs, and it leaves
+* them about 0.85 ns to amplify before ckf.
+xgn1 gm ck b vss sg13_lv_nmos w=0.5u l=0.13u
+xgp1 gm ckn b vddd sg13_lv_pmos w=0.5u l=0.13u
+xgn2 gmb gm vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgp2 gmb gm vddd vddd sg13_lv_pmos w=1u l=0.13u
+xgn3 gs ckn gmb vss sg13_lv_nmos w=0.5u l=0.13u
+xgp3 gs ck gmb vddd sg13_lv_pmos w=0.5u l=0.13u
+
+* gs is not b, half a clock late, and gsd its slow copy
+xgd1n gsi gs vss vss sg13_lv_nmos w=0.3u l=0.3u
+xgd1p gsi gs vddd vddd sg13_lv_pmos w=0.6u l=0.3u
+xgdc gsi vss cap_cmim w=3.2u l=3.2u  $ MIM load sets the delay
+xgd2n gsd gsi vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgd2p gsd gsi vddd vddd sg13_lv_pmos w=1u l=0.13u
+
+xfn1 rstf_n a rf1 vss sg13_lv_nmos w=1.5u l=0.13u
+xfn2 rf1 ad rf2 vss sg13_lv_nmos w=1.5u l=0.13u
+xfn3 rf2 gsd vss vss sg13_lv_nmos w=1.5u l=0.13u
+xfp1 rstf_n a vddd vddd sg13_lv_pmos w=1u l=0.13u
+xfp2 rstf_n ad vddd vddd sg13_lv_pmos w=1u l=0.13u
+xfp3 rstf_n gsd vddd vddd sg13_lv_pmos w=1u l=0.13u
+xfb0n rstf_b0 rstf_n vss vss sg13_lv_nmos w=0.9u l=0.13u
+xfb0p rstf_b0 rstf_n vddd vddd sg13_lv_pmos w=1.8u l=0.13u
+xfb1n rstf_b1 rstf_b0 vss vss sg13_lv_nmos w=3.5u l=0.13u
+xfb1p rstf_b1 rstf_b0 vddd vddd sg13_lv_pmos w=6u l=0.13u
+xfdn rstf rstf_b1 vss vss sg13_lv_nmos w=16u l=0.13u
+xfdp rstf rstf_b1 vddd vddd sg13_lv_pmos w=24u l=0.13u
+xcw12 rstf vss cparasitic c=150f  $ wire estimate
 .ends clockgen

@@ -35,9 +35,12 @@ xrunit2 refb rnref vss vss sg13_lv_nmos w=32u l=16u ng=32
 xload1 vdda s1p vss rppd w=2u l=56u b=0
 xload2 vdda s1n vss rppd w=2u l=56u b=0
 
-* second stage, gain about 4
-xamp1 outn s1p tail2 vss sg13_lv_nmos w=16u l=1u ng=2
-xamp2 outp s1n tail2 vss sg13_lv_nmos w=16u l=1u ng=2
+* Second stage, gain about 3.7. Its gates are most of the stage-1 load, and at
+* w=16u l=1u they made the stage-1 time constant about 1.6 ns, so the decision
+* still carried the previous sample. w=8u l=0.5u cuts it to about 0.6 ns for
+* a pair offset near 1.5 mV (1 sigma).
+xamp1 outn s1p tail2 vss sg13_lv_nmos w=8u l=0.5u
+xamp2 outp s1n tail2 vss sg13_lv_nmos w=8u l=0.5u
 xtail5 tail2 vbn vss vss sg13_lv_nmos w=64u l=1u ng=8
 xload3 vdda outp vss rppd w=2u l=65u b=0
 xload4 vdda outn vss rppd w=2u l=65u b=0

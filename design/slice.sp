@@ -1,10 +1,12 @@
 * Comparator slice: preamplifier, trim DAC, StrongARM latch and SR latch
 
-.subckt slice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q vbn vdda vss
+* latp and latn are the StrongARM outputs, both high in reset; the coarse
+* slices' completion detector reads them
+.subckt slice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q latp latn vbn vdda vss
 xpre sigp sign refp refn outp outn trima trimb rst vbn vdda vss preamp
 xdac d0 d1 d2 d3 d4 d5 trima trimb vbn vdda vss trimdac
-xarm outp outn sap san clk vdda vss strongarm
-xsr san sap q qb vdda vss srlatch
+xarm outp outn latp latn clk vdda vss strongarm
+xsr latn latp q qb vdda vss srlatch
 
 * estimated wire loads
 xcwp outp vss cparasitic c=5f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more with the same brief after the fixes. A second, separate reading of the revised plan added cases 15 to 17. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending. The whole-converter rows (staircase, missing codes, power) and the adc bench are built but not yet run to the end, so every finding covered by them waits on ``adc_bench`` in signoff/pending.
+The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more with the same brief after the fixes (cases 1 to 14). The first cut was then read as built, with its netlists, notes, a CI run and hand probes of the whole converter (cases 15 to 23). A separate reading of the revised plan added cases 24 to 26. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 10
      - Clock edges met at the sampling instant, the fine clock had a gap, and 64 search steps of 16 decisions used all 1024 cycles.
      - minor
-     - Fine latch clock from one counter output, sampling 0.1 ns before the fine reset, at most 40 search steps.
+     - Fine latch clock from one flip-flop on the falling CLK4X edge inside P4, without a gap for half a period, at most 40 search steps.
      - ancsub:spec:staircase; flow for the hold slack; controller_calibration for the cycle count
    * - 11
      - CI would have taken about 120 minutes.
@@ -83,16 +83,61 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - Coarse slices reset in P1 and amplify from P2. Fine slices reset in P2.
      - ancsub:spec:staircase
    * - 15
+     - The raw offset was about 14 mV rms at tt and 17 mV at ss_cold, because stage 1 gained 0.6 and the clocked decision saw about 60% of that, so the ±32-step trim covered only about 1.7 sigma at ss_cold.
+     - serious
+     - Not fixed yet. The stage-2 pair is now smaller (w=8u l=0.5u) for speed, which raises its offset to about 1.5 mV (1 sigma), inside the plan's budget. Gain ahead of the latch and a trim range of 4 sigma at every corner come with the corner work.
+     - ancsub:spec:staircase and ancsub:spec:missing_codes with mismatch (the adc bench prints railed_trims); offset_sweep (pending)
+   * - 16
+     - The residual grew with the threshold, -3.31 mV at 33 LSB against -1.06 mV at 0 LSB (ss_cold, seed 1), from a current difference between the stage-1 signal and reference pairs.
+     - serious
+     - Not fixed yet.
+     - ancsub:spec:residual_offset (trip points at -2, 0, 16, 17 and 33 LSB); gain_mismatch_budget (pending)
+   * - 17
+     - The whole-converter transient was estimated at an hour of CPU and its operating point failed at ss_cold, seed 2.
+     - serious
+     - KLU in the adc deck, the counter's and the new flip-flops' states set by .ic, and reset asserted only after the operating point, so that point is found with CAL low and the trims at 0.
+     - the adc bench prints cpu_seconds; CI wall time in the README
+   * - 18
+     - VDDA drew 10.5 mW at tt, against the plan's 9.0 mW.
+     - minor
+     - The power is measured over the staircase and printed by the adc bench. A split by block for the datasheet is still open.
+     - ancsub:spec:analog_power; power_split (pending)
+   * - 19
+     - The trim search ends up to one step below zero.
+     - minor
+     - Not fixed yet (a cal pin on the trim DAC, prototyped in doc/notes/slice-trim-centring.md).
+     - ancsub:spec:residual_offset; trim_centring (pending)
+   * - 20
+     - swen rose before the coarse outputs were valid, so the swap closed in the previous sample's sign and re-switched while closed, shorting the signal lines through the fine lines.
+     - serious
+     - swen now comes from the completion of the three coarse StrongARMs through a replica of the sign path, and is held by a latch until p1 rises (design/swenable.sp, doc/notes/swap-timing.md).
+     - swap_timing bench (swen_margin_ps, swap_overlap_errors, fine_line_error_mv at every corner); ancsub:spec:staircase_tt
+   * - 21
+     - The +16 LSB coarse slice tripped about 2 LSB early at tt, and calibration fired the coarse latches at another time than conversion.
+     - serious
+     - With CAL high the coarse reset (rstc) covers p1 and p2 and ckc follows p3 instead of p2, so the coarse preamplifiers amplify for the same time from reset to latch in both modes (within 3 ps). The early trip in conversion is still seen (doc/notes/adc-fine-timing.md) and is absorbed by the over-range.
+     - the adc bench prints the trim codes and coarse_trim_gap_codes; ancsub:spec:staircase_tt
+   * - 22
+     - After a change of sub-range the fine slices read 3 to 6 codes off, because the reference MUX switched the follower gates through the ladder and the select arrived late.
+     - serious
+     - A tap follower on every ladder tap, a transmission-gate MUX after it (doc/notes/ref-path.md), a four-gate select driver without break-before-make, and a fine reset that lasts until the swap and the MUX have settled (doc/notes/adc-fine-timing.md).
+     - ref_settle bench; ancsub:spec:staircase_tt (the order changes the sub-range at every sample)
+   * - 23
+     - At ss_cold the coarse preamplifiers left reset in calibration while the lines were still 0.38 V apart and trimmed their recovery tail.
+     - serious
+     - With CAL high the coarse preamplifiers stay in reset through p1 and p2, after the hold nodes are tied.
+     - the adc bench prints coarse_trim_gap_codes; ancsub:spec:staircase and ancsub:spec:missing_codes at ss_cold
+   * - 24
      - The trim direction was not defined. A controller that decrements on a 1 drives a transistor DAC whose higher code raises the trip point to code 0.
      - serious
      - A higher code raises the trip point, and every search keeps or increments a step when the slice reads 1 at zero input. The trim DAC and the bench-side search follow this. The controller's own search is not built yet.
      - adc bench (its in-transient search trims the transistor slices); controller_calibration for a run of the controller's search on a transistor slice
-   * - 16
+   * - 25
      - With a signal present during calibration, the coarse latches fired before the tied hold nodes and the lines had settled, and the error was trimmed into the coarse slices.
      - serious
-     - With CAL high the coarse latches fire in P4 together with the fine ones. The adc bench runs its search with a full-scale negative DC input.
+     - With CAL high the coarse preamplifiers stay in reset through P1 and P2, after the hold nodes are tied, and the coarse latches fire with P3, as they fire with P2 in conversion. The adc bench runs its search with a full-scale negative DC input.
      - adc bench (search under a -0.4 V input); ancsub:spec:missing_codes
-   * - 17
+   * - 26
      - The gain mismatch between the signal and reference paths (followers, degeneration resistors, tail currents) is not trimmed at zero input and was missing from the offset budget.
      - serious
      - Not yet fixed. One slice_offset seed at ss_cold already shows -3.3 mV at 33 LSB against about -1 mV at 0 LSB, the signature of this case. The terms are to be budgeted as one signal-to-reference gain error and confirmed by a longer recorded seed sweep.

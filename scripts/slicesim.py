@@ -1,7 +1,7 @@
 """Testbench of one fine slice in an interactive ngspice sim.
 
-The slice sits behind its reference MUX, two reference followers and two
-signal followers, with bias from the bias cell. Static decisions change the
+The slice sits behind its reference MUX, the tap followers that feed it and
+two signal followers, with bias from the bias cell. Static decisions change the
 DC sources with alter, which keeps the operating point and the mismatch draw.
 """
 import os
@@ -47,25 +47,30 @@ xfoln holdn sign vbp vdda 0 follower m=16
 clinep sigp 0 0.3p
 clinen sign 0 0.3p
 
-* ladder taps
+* ladder taps, each through its own tap follower
 vt0p tap0p 0 {{0.00375+(33+thr)*6.25m}}
 vt0n tap0n 0 {{0.00375+(33-thr)*6.25m}}
 vt1p tap1p 0 {{0.00375+(33+16+thr)*6.25m}}
 vt1n tap1n 0 {{0.00375+(33-16-thr)*6.25m}}
 vrcm vrcm 0 0.21
+xft0p tap0p ftap0p vbp vdda 0 follower m=1
+xft0n tap0n ftap0n vbp vdda 0 follower m=1
+xft1p tap1p ftap1p vbp vdda 0 follower m=1
+xft1n tap1n ftap1n vbp vdda 0 follower m=1
+xftcm vrcm fvrcm vbp vdda 0 follower m=1
 vc0 c0 0 {{vdd}}
 vc2 c2 0 0
 vcal calin 0 {{cal*vdd}}
-xselect c0 c2 calin sel0 sel1 selc vdda 0 muxdrive
-xmux tap0p tap0n tap1p tap1n vrcm sel0 sel1 selc muxp muxn vdda 0 refmux
-xfolrp muxp refp vbp vdda 0 follower m=1
-xfolrn muxn refn vbp vdda 0 follower m=1
+xselect c0 c2 calin sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
+xmux ftap0p ftap0n ftap1p ftap1n fvrcm sel0 sel0b sel1 sel1b selc selcb refp refn vdda 0 refmux
 
 * clocks: static decisions take one clk edge at 0.1 ns, dynamic ones run
-* the fine-slice phases (rst = p2, clk = p4 and the next p1). The operating
-* point stands for the p1 of a steady input, so the first period starts at p2.
-vrst rst 0 pulse(0 {{dynamic*vdd}} {{p2}} 50p 50p 1.15n {{period}})
-vclk clk 0 pulse(0 {{vdd}} {{dynamic ? p2+2.5n : 0.1n}} 50p 50p {{dynamic ? 2.4n : 20n}} {{dynamic ? period : 40n}})
+* the fine-slice phases (rst as rstf for 1.77 ns, clk 2.62 ns after it rises,
+* for half a period), as the clock generator makes them at tt.
+* The operating point stands for the p1 of a steady input, so the first
+* period starts at p2.
+vrst rst 0 pulse(0 {{dynamic*vdd}} {{p2}} 50p 50p 1.72n {{period}})
+vclk clk 0 pulse(0 {{vdd}} {{dynamic ? p2+2.62n : 0.1n}} 50p 50p {{dynamic ? 2.45n : 20n}} {{dynamic ? period : 40n}})
 
 vd0 d0 0 {{b0}}
 vd1 d1 0 {{b1}}
@@ -73,7 +78,7 @@ vd2 d2 0 {{b2}}
 vd3 d3 0 {{b3}}
 vd4 d4 0 {{b4}}
 vd5 d5 0 {{b5}}
-xslice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q vbn vdda 0 slice
+xslice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q latp latn vbn vdda 0 slice
 .ic v(q)=0 v(xslice.qb)={vdd_ic}
 .end
 """

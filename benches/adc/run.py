@@ -27,6 +27,7 @@ TRIMS = [f"trim_{name}_{bit}" for name in SLICES for bit in range(6)]
 CLOCK_DELAY = 0.3e-9
 FIRST_EDGE = CLOCK_DELAY + 25e-12
 PHASE_DELAY = 0.15e-9
+RESET_START = 0.5e-9
 RESET_END = 8e-9
 # The search takes 19 register edges after reset, about 105 ns; the first
 # staircase sample comes after CAL has fallen and the MUXes have settled.
@@ -97,6 +98,9 @@ def deck(env, points, stop, start):
         "* Codes sit half an LSB from every threshold, so this run takes the looser",
         "* tolerance, which cuts its CPU time by a third. The slice benches keep 1e-4.",
         ".options reltol=1e-3",
+        "* KLU: a third less CPU a step than Sparse on this deck, and the only solver",
+        "* whose operating point converged at every corner and seed tried",
+        ".options klu",
         "",
         "* supplies, ladder ends and bias from the system",
         "vdda vdda 0 {vdd}",
@@ -115,22 +119,27 @@ def deck(env, points, stop, start):
         "rinn innsrc vinn 50",
         "",
         f"xdut vinp vinn vrefp vrefn clk4x ibias cal {' '.join(TRIMS)} {' '.join(outputs)} ckd vdda vddd 0 ancsub",
-        "* The TSPC counter has no DC solution, so it starts in state 00.",
-        ".ic v(xdut.xclock.a)=0 v(xdut.xclock.b)=0",
+        "* The TSPC counter has no DC solution, so it starts in state 00, with the",
+        "* flip-flops of ckf and of the fine reset in the matching state.",
+        ".ic v(xdut.xclock.a)=0 v(xdut.xclock.b)=0 v(xdut.xclock.fm)={vddd} v(xdut.xclock.fs)=0",
+        "+ v(xdut.xclock.gm)=0 v(xdut.xclock.gs)={vddd}",
         "",
         "* controller inputs, 5 fF each",
         *[f"cin{name} {name} 0 5f" for name in outputs + ["ckd"]],
         "",
         "* logic: the controller's encoder and the bench's trim search, one co-simulation",
-        f"vresetn resetn 0 pwl(0 0 {RESET_END:.3e} 0 {RESET_END + 50e-12:.3e} {{vddd}})",
+        "* Reset is asserted after the operating point. Until then the logic's outputs",
+        "* are unknown, which the bridges put at 0, so the operating point is found",
+        "* with CAL low and every trim at code 0.",
+        f"vresetn resetn 0 pwl(0 {{vddd}} {RESET_START:.3e} {{vddd}} {RESET_START + 50e-12:.3e} 0 {RESET_END:.3e} 0 {RESET_END + 50e-12:.3e} {{vddd}})",
         f"abridgein [{' '.join(outputs)} ckd resetn] [{logic_in}] tologic",
         ".model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         f"alogic [{logic_in}] [d_cal {' '.join('d_' + name for name in TRIMS)} d_done {digital_codes}] logic",
         '.model logic d_cosim(simulation="ivlng" sim_args=["./adc_logic.vvp"] delay=10p)',
         f"abridgetrim [{' '.join('d_' + name for name in TRIMS)}] [{' '.join(TRIMS)}] totrim",
-        ".model totrim dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)",
+        ".model totrim dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)",
         f"abridgeclock [d_cal d_done {digital_codes}] [cal done {codes}] toclock",
-        ".model toclock dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)",
+        ".model toclock dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=50p t_fall=50p)",
         "",
         ".control",
         "* ngspice lowers trtol to 1 for any XSPICE element, which doubles the steps;",
@@ -234,6 +243,10 @@ def main():
     print(f"vdda_power_mw = {-measure(log, 'idda') * vdd * 1e3:.4f}")
     print(f"vddd_power_mw = {-measure(log, 'iddd') * vddd * 1e3:.4f}")
     print(f"railed_trims = {sum(code in (0, 63) for code in found)}")
+    # Without mismatch every slice should trim alike; a coarse code far from the
+    # fine ones means the coarse slices measured something other than offset.
+    fine_median = float(np.median(found[3:]))
+    print(f"coarse_trim_gap_codes = {max(abs(code - fine_median) for code in found[:3]):.1f}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

@@ -4,25 +4,27 @@ Ancsub converts a 0.8 Vpp differential input to 6 bits at 200 MS/s. It is a two-
 
 ## Operation
 
-A sample period is 5 ns, cut into four phases of 1.25 ns by the clock generator from the 800 MHz CLK4X.
+A sample period is 5 ns, cut into four phases of about 0.95 ns, with gaps, by the clock generator from the 800 MHz CLK4X. The times below are from the adc bench's hand run at tt (schematic).
 
-| Phase | What happens |
+| Time after the sampling instant | What happens |
 |---|---|
-| P1 | The T/H tracks the input. The swap is open and the fine lines are tied together. The coarse preamplifiers are reset. |
-| P1 falls | Sampling instant, about 0.1 ns before the fine latches reset. |
-| P2 | The fine preamplifiers are reset. About 0.4 ns into P2 the coarse latches fire, and their outputs set the swap and the fine reference MUXes. CKD rises at the start of P2 and registers the previous sample's thermometer codes. |
-| P3 | The fine lines settle to the magnitude and the fine preamplifiers amplify it. |
-| P4 and the next P1 | The fine latches regenerate for half a period (2.5 ns). |
+| before 0 (P1) | The T/H tracks the input. The swap is open and the fine lines are tied together. The coarse preamplifiers are reset. |
+| 0 (P1 falls) | Sampling instant. The coarse preamplifiers start to amplify. |
+| 0.35 ns (P2 rises) | The coarse latches fire (ckc), and the fine preamplifiers are reset from here (rstf). CKD rises and registers the previous sample's thermometer codes. |
+| about 0.8 ns | The coarse outputs are valid and set the reference MUXes. |
+| about 1.1 ns | swen closes the swap, once all three coarse latches have decided and a replica of the sign path has settled. |
+| 2.2 ns | The fine reset ends, after the fine lines and the references have settled. |
+| 3.0 ns (ckf, the falling CLK4X edge inside P4) | The fine latches fire and regenerate for half a period. |
 
-We give the fine latches half a period because they decide on the smallest inputs (code centres lie only 6 mV from their thresholds), and because their SR latches must hold still through the next CKD edge. The probability that a latch is still undecided falls as exp(−t/τ) with its regeneration time constant τ, so with 2.5 ns any τ below 100 ps leaves an undecided output less than once in e^25 (about 10^11) decisions. The latch's τ has not been measured yet.
+The fine latches get half a period because they decide on the smallest inputs (code centres lie only 6 mV from their thresholds), and because their SR latches must hold still through the next CKD edge. The probability that a latch is still undecided falls as exp(−t/τ) with its regeneration time constant τ, so with 2.5 ns any τ below 100 ps leaves an undecided output less than once in e^25 (about 10^11) decisions. The latch's τ has not been measured yet.
 
-The rate is set by this chain. The coarse latches fire 0.4 ns (tt) to 0.63 ns (ss_cold) after P2 begins, the swap closes about 0.3 ns later, the fine lines then need about 1 ns at ss_cold to settle, and the fine preamplifiers need what is left before P4 (doc/notes/logic-clockgen.md and doc/notes/front-fine-settling.md give the measured timing).
+The rate is set by the chain from the sampling instant to the fine latch: coarse amplification and decision, the swap and the MUX, the settling of the fine lines and references, and the fine amplification. The stage-1 pairs are degenerated, so a fine line that still moves passes its slope into the preamplifier output through the source capacitance. The fine reset therefore lasts until the lines have settled, and the fine preamplifiers amplify for about 0.85 ns. doc/notes/adc-fine-timing.md, doc/notes/logic-clockgen.md and doc/notes/swap-timing.md give the measured timing.
 
 ## The PMOS source follower
 
 Each hold node drives a PMOS source follower with its body tied to its source. The body tie removes the body effect, so the follower's gain is set only by its own output conductance (about 0.976 at every corner, from th_thd) and its level shift does not depend on the signal. The follower lifts the 0.21 V hold level to about 0.7 V, where the NMOS input pairs of the slices work in weak inversion with enough headroom, and it isolates the hold capacitors from the 23 slices' input capacitance and kickback.
 
-The follower's gain and level shift would by themselves move every threshold, because the ladder taps are exact. So each tap pair reaches its slice through two reference followers, which are the same cell at the same current density (30 µA against 480 µA for the signal lines). Signal and reference then see one gain and one shift, and the slices compare like with like.
+The follower's gain and level shift would by themselves move every threshold, because the ladder taps are exact. So every ladder tap drives its own reference follower, the same cell at the same current density (about 37 µA against 590 µA for the signal lines at tt), and each slice's MUX picks its two taps from these followers. Signal and reference then see one gain and one shift, and the slices compare like with like.
 
 ## Interface
 
@@ -42,18 +44,20 @@ The controller registers C and F on the rising edge of CKD. It removes bubbles b
 
 ## Calibration
 
-With CAL high the T/H keeps sampling and ties its two hold capacitors during hold, only the positive line's straight swap switch conducts, the fine lines stay tied, and every reference MUX puts VRCM on both of its outputs. Every slice then sees zero input through its own reference followers. The coarse latches fire in P4 with the fine ones, so the tied lines have settled. The mismatch of the two signal followers stays in the coarse trims and becomes one uniform offset of the converter.
+With CAL high the T/H keeps sampling and ties its two hold capacitors during hold, only the positive line's straight swap switch conducts, the fine lines stay tied, and every reference MUX puts the VRCM follower on both of its outputs. Every slice then sees zero input. The coarse preamplifiers stay in reset through P1 and P2, until the tied lines have settled, and their latches fire with P3, so they amplify for the same time as in conversion. The mismatch of the two signal followers stays in the coarse trims and becomes one uniform offset of the converter.
 
 ## Measured so far
 
-All figures are from the schematic, from the benches named, in the first complete CI pass of `signoff run signoff/ancsub.toml`. The whole converter has not completed a run yet, so its staircase, missing codes and power are not measured.
+All figures are from the schematic. The slice and T/H figures come from `signoff sim signoff/ancsub.toml BENCH` on this repository (8 mismatch samples a corner for slice_offset, 4 for slice_decision). The whole-converter figures come from one hand run of the adc bench at tt, described in the README.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.2 dBc | -66.7 dBc | -62.5 dBc | th_thd |
-| Follower gain | 0.976 | 0.974 | 0.975 | th_thd |
-| Residual offset after trim, worst over 8 seeds | -2.94 mV | -3.31 mV | -2.94 mV | slice_offset |
-| Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 1 in two seeds | 0 | slice_decision |
-| Hold nodes settled after power-up | 0.64 periods | 1.45 periods | 0.11 periods | startup |
+| Staircase code error, missing codes | 3.0 LSB, 7 | not run | not run | adc |
+| VDDA power, ladder current excluded | 11.64 mW | | | adc |
+| THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc | -66.2 dBc | -61.9 dBc | th_thd |
+| Follower gain | 0.976 | | 0.975 | th_thd |
+| Residual offset after trim, worst over 8 seeds | -2.69 mV | +6.19 mV | -3.06 mV | slice_offset |
+| Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
+| Swap select settled before the switches conduct | 147 ps | 290 ps | 70 ps | swap_timing |
 
-The limits are the specification's: THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision.
+The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision. The typical staircase does not meet its limits yet, because the fine preamplifiers still carry part of the previous sample's reference step into a decision that follows a change of sub-range (signoff/pending, fine_recovery).
