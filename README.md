@@ -19,15 +19,15 @@ Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitiz
 
 ## Results at tt
 
-Every figure below is from the schematic (no layout exists yet). The whole-converter figures come from one run of the adc bench at tt made by hand outside CI, with the bench's own deck and the cells of this repository except the reference MUX, which had 2 µm in place of 4 µm NMOS switches on its refp side. The other figures come from `signoff sim signoff/ancsub.toml BENCH --corner tt` on this repository. The typical conversion does not meet its limits yet, and the reasons stand in signoff/pending (fine_recovery).
+Every figure below is from the schematic (no layout exists yet). The whole-converter figures come from the adc bench at tt in the clean-clone CI run described below (a hand run outside CI, with 2 µm in place of 4 µm NMOS switches on the reference MUX's refp side, gave the same codes and 11.64 mW). The other figures come from `signoff sim signoff/ancsub.toml BENCH --corner tt` on this repository. The typical conversion does not meet its limits yet, and the reasons stand in signoff/pending (fine_recovery).
 
 | Figure | Value at tt | Limit | Run | Source |
 |---|---|---|---|---|
 | Staircase code error (end-point fit) | 3.0 LSB | 1 LSB | adc, trims found in the same transient | schematic |
 | Missing codes | 7 | 0 | adc | schematic |
-| VDDA power during the staircase, ladder current excluded | 11.64 mW (plan 9.0 mW) | 12 mW | adc | schematic |
+| VDDA power during the staircase, ladder current excluded | 11.66 mW (plan 9.0 mW) | 12 mW | adc | schematic |
 | VDDD power (clock generator) | 0.77 mW | | adc | schematic |
-| CPU time of one adc run, one core | 2250 s | 15 min (plan) | adc | |
+| CPU time of one adc run, one core | 2270 s | 15 min (plan) | adc | |
 | Residual offset after trim, worst of -2, 0, 16, 17, 33 LSB | -2.69 mV to +1.69 mV over 8 seeds | ±3.125 mV | slice_offset, 8 mismatch samples | schematic |
 | Offset before trim | +1.3 mV to +17.4 mV over 8 seeds (reported) | ±25 mV (stretch) | slice_offset | schematic |
 | Wrong decisions 1 mV from the trip point after full scale | 0 in 4 seeds | 0 | slice_decision | schematic |
@@ -39,7 +39,7 @@ Every figure below is from the schematic (no layout exists yet). The whole-conve
 
 At ss_cold one of the 24 slice_offset runs misses the residual limit (+6.19 mV at 33 LSB, sample 8), and stands in signoff/pending. doc/notes/adc-fine-timing.md describes the hand runs of the whole converter that led to the present timing.
 
-The CPU time of one adc run is 2250 s at tt, against the plan's 15 minutes, so CI's seven adc runs (tt, and two mismatch samples at each corner) take about 40 minutes of wall time side by side on eight cores. The wall time of a whole `.ci/run` on a clean clone is given in doc/datasheet.md with the run that measured it.
+The CPU time of one adc run is 2250 s at tt, against the plan's 15 minutes (2060 s to 2590 s over the seven runs of CI: tt, and two mismatch samples at each corner). A whole `.ci/run` on a clean clone of this repository, with an empty HOME, on this 8-core machine, took 44 minutes of wall time (310 minutes of CPU) and ended in SIGNOFF OPEN. In that run the adc bench gave 3.0 LSB and 7 missing codes at tt and 11.66 mW of VDDA power, the same as the hand run.
 
 ## Running it
 

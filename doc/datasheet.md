@@ -48,12 +48,12 @@ With CAL high the T/H keeps sampling and ties its two hold capacitors during hol
 
 ## Measured so far
 
-All figures are from the schematic. The slice and T/H figures come from `signoff sim signoff/ancsub.toml BENCH` on this repository (8 mismatch samples a corner for slice_offset, 4 for slice_decision). The whole-converter figures come from one hand run of the adc bench at tt, described in the README.
+All figures are from the schematic. The slice and T/H figures come from `signoff sim signoff/ancsub.toml BENCH` on this repository (8 mismatch samples a corner for slice_offset, 4 for slice_decision). The whole-converter figures come from the adc bench in a CI run on a clean clone (tt without mismatch, ss_cold and ff_hot with mismatch seed 1), described in the README.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Staircase code error, missing codes | 3.0 LSB, 7 | not run | not run | adc |
-| VDDA power, ladder current excluded | 11.64 mW | | | adc |
+| Staircase code error, missing codes | 3.0 LSB, 7 | 7.0 LSB, 27 (seed 1) | 1.0 LSB, 6 (seed 1) | adc |
+| VDDA power, ladder current excluded | 11.66 mW | 9.54 mW (seed 1) | 13.67 mW (seed 1) | adc |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc | -66.2 dBc | -61.9 dBc | th_thd |
 | Follower gain | 0.976 | | 0.975 | th_thd |
 | Residual offset after trim, worst over 8 seeds | -2.69 mV | +6.19 mV | -3.06 mV | slice_offset |

@@ -25,4 +25,4 @@ The cause is not the event-driven time-step control. ngspice lowers trtol from 7
 
 ## Where that leaves a run
 
-With trapezoidal steps at reltol 1e-3 and trtol 7 the probe above ran at about 6.5 s of CPU a nanosecond, and with gear at about 9 s. Trapezoidal steps failed in one mismatch run (doc/notes/adc-power-up-start.md), so the bench uses gear, which puts a whole run near an hour against the plan's 15 minutes. No run has completed yet, so this is an estimate from the probes, not a measured run. Once it is in the configuration, CI will run it seven times (tt, and two mismatch samples at each corner), in parallel on the machine's cores. The bench prints the CPU time of each run as cpu_seconds.
+With trapezoidal steps at reltol 1e-3 and trtol 7 the probe above ran at about 6.5 s of CPU a nanosecond, and with gear at about 9 s, both with Sparse. Trapezoidal steps failed in one mismatch run (doc/notes/adc-power-up-start.md), so the bench uses gear, with KLU. One whole run of the present bench at tt (about 440 ns, 67 tap followers, schematic) took 2250 s of CPU, about 5.1 s a nanosecond, against the plan's 15 minutes. On the twelve-sample hand decks of doc/notes/adc-fine-timing.md, with 20 ps steps, gear and trapezoidal steps took the same CPU within 1%, so trapezoidal steps buy nothing here. CI runs the bench seven times (tt, and two mismatch samples at each corner), in parallel on the machine's cores. The bench prints the CPU time of each run as cpu_seconds.
