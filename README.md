@@ -39,7 +39,7 @@ Every figure below is from the schematic (no layout exists yet). The whole-conve
 
 At ss_cold one of the 24 slice_offset runs misses the residual limit (+6.19 mV at 33 LSB, sample 8), and stands in signoff/pending. doc/notes/adc-fine-timing.md describes the hand runs of the whole converter that led to the present timing.
 
-The CPU time of one adc run is 2250 s at tt, against the plan's 15 minutes (2060 s to 2590 s over the seven runs of CI: tt, and two mismatch samples at each corner). A whole `.ci/run` on a clean clone of this repository, with an empty HOME, on this 8-core machine, took 44 minutes of wall time (310 minutes of CPU) and ended in SIGNOFF OPEN. In that run the adc bench gave 3.0 LSB and 7 missing codes at tt and 11.66 mW of VDDA power, the same as the hand run.
+The CPU time of one adc run at tt is 2270 s in CI (2250 s in the hand run), against the plan's 15 minutes, and 2060 s to 2590 s over CI's seven runs (tt, and two mismatch samples at each corner). A whole `.ci/run` on a clean clone of this repository, with an empty HOME, on this 8-core machine, took 44 minutes of wall time (310 minutes of CPU) and ended in SIGNOFF OPEN. In that run the adc bench gave 3.0 LSB and 7 missing codes at tt and 11.66 mW of VDDA power, the same as the hand run.
 
 ## Running it
 

@@ -46,6 +46,19 @@ Schematic figures from `signoff sim signoff/ancsub.toml swap_timing --corner X -
 
 About 120 ps (ff_hot) to 270 ps (ss_cold) of the margin is the swap's own delay from swen to its switch gates (closeb, the switch NOR and the bootstrap). swen itself rises 15 ps to 250 ps after the last select has settled.
 
+## After the whole-converter runs
+
+Three changes followed, made for the whole converter (doc/notes/adc-fine-timing.md). ckc now rises with p2 rather than 0.4 ns after it, the replica's copy of the swap's select NOR became a small inverter, which shortens swen by about 0.1 ns, and swenable got cal as a second set input (below). The same bench then gave:
+
+| Figure (swap_timing, schematic, no mismatch) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| swen_margin_ps | 147 | 290 | 70 |
+| swap_overlap_errors | 0 | 0 | 0 |
+| fine_line_error_mv | 0.13 | 1.25 | 0.13 |
+| fine_window_ps | 1705 | 810 | 2091 |
+
+Both the margin and the overlap count are rows of signoff/ancsub.toml (swen_margin, swap_overlap). The table above this section is from the first form and is kept for the trials below.
+
 ## Open problem at ss_cold
 
 At ss_cold the swap conducts only 1.58 ns to 1.88 ns after ckc, while ckf rises 2.08 ns after ckc, so the fine lines have 0.2 ns to 0.5 ns and are still 30 mV from their value at full scale when the fine latch fires. front-fine-settling.md needs about 1.1 ns for 0.6 mV at ss_cold. ckc itself comes 0.62 ns after p2 there. The sign settles 1.1 ns to 1.36 ns after ckc, and most of that is the SR latch driving c1 and the select decode, not the latch decision.
@@ -62,6 +75,6 @@ Buffering sign inside the swap gains nothing, because the SR latch still drives 
 
 ## Calibration
 
-With cal high the coarse latches evaluate from p3 + 0.4 ns, and their inputs are nulled by the trim search, so they decide late by design. swen then rose about 0.15 ns before ckf at tt, and at ss_cold only as p1 rose, for a pulse of 0.3 ns while the T/H tracked. In calibration the straight switch only sets the common mode of the tied fine lines, and it should close early in the hold. A trial swenable with cal as a second set input (swen = not p1 with cal high) closed the switch 0.33 ns after p1 fell at ss_cold. At ckf finep was within 0.2 mV of linep, and finen within 1 mV of finep (the equalizer's settling). That needs a cal pin on swenable.
+With cal high the coarse latches evaluate from p3 + 0.4 ns, and their inputs are nulled by the trim search, so they decide late by design. swen then rose about 0.15 ns before ckf at tt, and at ss_cold only as p1 rose, for a pulse of 0.3 ns while the T/H tracked. In calibration the straight switch only sets the common mode of the tied fine lines, and it should close early in the hold. A trial swenable with cal as a second set input (swen = not p1 with cal high) closed the switch 0.33 ns after p1 fell at ss_cold. At ckf finep was within 0.2 mV of linep, and finen within 1 mV of finep (the equalizer's settling). swenable now has that cal pin.
 
 A coarse latch that stays metastable until ckc falls leaves swen low for that sample, and the fine slices then read the equalized lines. This costs only inputs within a fraction of an LSB of a coarse threshold.
