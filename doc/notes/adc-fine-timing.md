@@ -31,3 +31,7 @@ Codes at tt with every trim at 32, in the staircase order above. Each row change
 The last configuration with the signal followers back at m=16 gave the same codes, so they stay at m=16. Precharging both fine lines to VDDA in p1, so that both fall when the swap closes, made the two codes next to zero worse (30 for 32, 33 for 31) and was dropped.
 
 What is left at tt without trim is an over-read of about one code near |x| = 16 LSB and at the ends. Part of it is the hold node. The follower output still moves for a few hundred ps after the sampling instant, and its gate-source capacitance carries about 0.9% of that step into the held value, in the direction of the step (199 mV held for a 193.75 mV input after a -394 mV sample).
+
+## What is still open
+
+With the calibration search in the same transient, the adc bench reads 3.0 LSB and 7 missing codes at tt (signoff/pending). The fine bank over-reads the magnitude by 1 to 3 LSB in samples right after a change of b. A lone slice (preamplifier, trim DAC and latches, signal and references from followers on ideal sources) with a 16-LSB reference step at the converter's time and the present fine reset came within 2.3 mV of its steady output at the fine latch, about 0.15 LSB at the input, and within 1.1 mV with the replica units shrunk to w=8u l=4u. ref_settle, where all 20 preamplifiers step together, shows about 1.2 LSB with ideal reference steps. So the rest of the error comes from what the preamplifiers share (vbn, the fine lines, the tap followers), which is where the next runs should look.
