@@ -34,4 +34,4 @@ What is left at tt without trim is an over-read of about one code near |x| = 16 
 
 ## What is still open
 
-With the calibration search in the same transient, the adc bench reads 3.0 LSB and 7 missing codes at tt (signoff/pending). The fine bank over-reads the magnitude by 1 to 3 LSB in samples right after a change of b. A lone slice (preamplifier, trim DAC and latches, signal and references from followers on ideal sources) with a 16-LSB reference step at the converter's time and the present fine reset came within 2.3 mV of its steady output at the fine latch, about 0.15 LSB at the input, and within 1.1 mV with the replica units shrunk to w=8u l=4u. ref_settle, where all 20 preamplifiers step together, shows about 1.2 LSB with ideal reference steps. So the rest of the error comes from what the preamplifiers share (vbn, the fine lines, the tap followers), which is where the next runs should look.
+With the calibration search in the same transient, the adc bench reads 3.0 LSB and 7 missing codes at tt (signoff/pending). The fine bank over-reads the magnitude by 1 to 3 LSB in samples right after a change of b. A lone slice (preamplifier, trim DAC and latches, signal and references from followers on ideal sources) with a 16-LSB reference step at the converter's time and the present fine reset came within 2.3 mV of its steady output at the fine latch, about 0.15 LSB at the input, and within 1.1 mV with the replica units shrunk to w=8u l=4u. ref_settle, where all 20 preamplifiers step together, shows about 1.2 LSB with ideal reference steps. So the rest of the error comes from what the preamplifiers share (vbn, the fine lines, the tap followers), which is where the next runs should look. Two things are already ruled out or qualified. A copy of the ref_settle deck at tt with 200 pF from vbn and from vbp to ground gave the same preamp_step_lsb (1.14 LSB against 1.16 LSB), so the bias lines are not the path. And ref_settle puts the coarse edges 2.05 ns after p1 rises, about 0.3 ns later than the converter does at tt now (1.75 ns in the hand runs), so its preamplifier figures are pessimistic for tt by that much time.
