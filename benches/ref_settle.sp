@@ -6,6 +6,10 @@ ref_settle: fine reference path after a change of the sub-range bit
 * The coarse SR outputs change about 2.05 ns after p1 rises at tt, 2.45 ns at
 * ss_cold and 1.9 ns at ff_hot, and the selects follow about 0.5, 0.8 and
 * 0.4 ns later. A deck sees only its corner's supply, so both are picked from vdd.
+* These times belong to the clock generator with ckc 0.4 ns after p2 and to the
+* break-before-make select driver. The converter now gets its coarse outputs
+* about 1.75 ns after p1 rises at tt and its selects 0.26 ns later, so the
+* figures here are pessimistic by about 0.5 ns at tt.
 .param tc = {vdd < 1.14 ? 2.45n : (vdd > 1.26 ? 1.9n : 2.05n)}
 .param tsel = {vdd < 1.14 ? 0.8n : (vdd > 1.26 ? 0.4n : 0.5n)}
 

@@ -20,7 +20,7 @@ vp1 p1 0 pulse(0 {vdd} 0.5n 50p 50p 1.15n 5n)
 vswen swen 0 pulse(0 {vdd} 2.5n 50p 50p 3.05n 5n)
 vcal cal 0 0
 
-* sign as the coarse slice would set it at p2 + 0.4 ns
+* sign as the coarse slice sets it, about 0.5 ns after the sampling instant
 vsign sign 0 pwl(0 0
 + 2.15n 0 2.17n {vdd}
 + 7.15n {vdd} 7.17n 0
@@ -103,8 +103,8 @@ xcfn finen 0 cparasitic c=300f
 .control
 tran 5p 330n 0 20p
 
-* 64 samples after two warm-up periods, at the coarse latch (p2 + 0.4 ns) and
-* the fine latch (p4 + 0.4 ns)
+* 64 samples after two warm-up periods, just after the coarse latch fires
+* (about p2 + 0.15 ns) and at the fine latch (p4 + 0.4 ns)
 let half = mean(v(vdda)) / 2
 let hold = vector(64)
 let coarse = vector(64)
