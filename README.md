@@ -19,7 +19,7 @@ Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitiz
 
 ## Results at tt
 
-Every figure below is from the schematic (no layout exists yet). The whole-converter figures come from the adc bench at tt in the clean-clone CI run described below (a hand run outside CI, with 2 µm in place of 4 µm NMOS switches on the reference MUX's refp side, gave the same codes and 11.64 mW). The other figures come from `signoff sim signoff/ancsub.toml BENCH --corner tt` on this repository. The typical conversion does not meet its limits yet, and the reasons stand in signoff/pending (fine_recovery).
+Every figure below is from the schematic (no layout exists yet). The whole-converter figures come from the adc bench at tt in the clean-clone CI run described below (a hand run outside CI, with 2 µm in place of 4 µm NMOS switches on the reference MUX's refp side, gave the same codes and 11.64 mW). The other figures come from `signoff sim signoff/ancsub.toml BENCH --corner tt` on this repository. The typical conversion does not meet its limits yet, and the reasons stand in signoff/pending (fine_timing).
 
 | Figure | Value at tt | Limit | Run | Source |
 |---|---|---|---|---|

@@ -60,4 +60,4 @@ All figures are from the schematic. The slice and T/H figures come from `signoff
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
 | Swap select settled before the switches conduct | 147 ps | 290 ps | 70 ps | swap_timing |
 
-The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision. The typical staircase does not meet its limits yet, because the fine preamplifiers still carry part of the previous sample's reference step into a decision that follows a change of sub-range (signoff/pending, fine_recovery).
+The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision. The typical staircase does not meet its limits yet: the fine reset ends before the fine lines have slewed into the 20 signal gates, so both banks over-read the magnitude at the top of each sub-range (signoff/pending, fine_timing; doc/notes/adc-fine-timing.md).

@@ -32,6 +32,31 @@ The last configuration with the signal followers back at m=16 gave the same code
 
 What is left at tt without trim is an over-read of about one code near |x| = 16 LSB and at the ends. Part of it is the hold node. The follower output still moves for a few hundred ps after the sampling instant, and its gate-source capacitance carries about 0.9% of that step into the held value, in the direction of the step (199 mV held for a 193.75 mV input after a -394 mV sample).
 
+## Over-read at the top of each sub-range
+
+With the calibration search in the same transient, the adc bench read 3.0 LSB and 7 missing codes at tt. A new set of hand runs (the same twelve-sample deck, now with the coarse trims at 39 as the search had set them, every fine trim at 32, 10 ps steps, about 18 CPU-minutes each on a loaded machine) read 0 48 0 47 14 32 63 15 63 16 49 31: both banks over-read the magnitude, by up to 2.5 LSB at |x| = 30.5 (slices 17 to 19 of the upper sub-range decided above their thresholds of 31 to 33 LSB). The held, line and reference levels at the fine latch were right within a few tenths of a millivolt (line 374.7 mV, reference of slice 17 378.4 mV at x = -30.5 LSB), so the error was in the preamplifiers' decision, not in the levels. Three causes came out, in this order.
+
+| Run (tt, schematic, hand deck) | Codes read | Worst error |
+|---|---|---|
+| Design as committed (design/clockgen.sp) | 0 48 0 47 14 32 63 15 63 16 49 31 | 1 (2.5 LSB of over-read inside the clipped codes) |
+| tried: ckf from a positive-edge flip-flop, 4.60 ns after p1 rises; rstf to 3.57 ns | 0 48 0 46 15 32 63 16 63 17 48 31 | 1 |
+| rstf to 4.06 ns and ckf at 4.80 ns (tried, not adopted yet) | 0 47 0 46 15 32 63 16 63 17 48 31 | 1 |
+| the same, fine lines starting at the line common mode (.ic) | 0 47 1 46 15 32 63 16 62 17 48 31 | 0 |
+
+**The fine lines slew into the signal gates.** When the swap closes (swen, about 2.0 ns after p1 rises at tt), each fine line moves from the equalized common mode to its half of the signal. The rising line is pulled up only by the signal follower's 480 µA current source, and the line carries the 20 stage-1 signal gates, which in weak inversion load it with their gate-bulk capacitance far more than the plan's 15 fF a slice. The line rose at about 170 mV/ns and came within 1 mV about 1.4 ns after swen, while the fine reset ended 1.1 ns after swen. A degenerated pair's source nodes follow the last part of that approach slowly, with the gate-source and bulk capacitance of the weaker device, which at 30 LSB carries only about 19 µA, so the stage-1 current still crept by about 1.3 mV of degeneration voltage after the reset ended. A lone slice fed with the recorded fine-line and reference waveforms reproduced it: its trip point at 31 LSB lay 0.25 LSB below the trip with steady lines. Ending the reset later and firing the latch later removed it in that deck:
+
+| rstf end / ckf (ns after p1 rises) | 3.57 / 4.60 | 3.80 / 4.60 | 4.05 / 4.60 | 3.90 / 4.80 | 4.05 / 4.80 | 4.10 / 4.80 |
+|---|---|---|---|---|---|---|
+| trip shift at 31 LSB against steady lines (LSB, 0.05 LSB steps) | -0.25 | -0.20 | -0.10 | -0.10 | -0.05 | 0.00 |
+
+Smaller signal and reference pairs (w = 8 µm or 4 µm instead of 16 µm) would load the lines less, but at ss_cold they leave the low half tail 104 mV or 72 mV of drain voltage at 33 LSB (147 mV now, benches/op_top.sp), and in the lone deck they moved the trip point at 31 LSB by -0.7 LSB and -1.3 LSB even with steady lines, so the pairs stay at 16 µm.
+
+A clock generator that does this was tried in the whole converter: ckf from a positive-edge flip-flop on ab with a slow first buffer, rising 4.80 ns after p1 rises at tt, 4.66 ns at ss_cold and 4.85 ns at ff_hot (p1 rises again at 5.0 ns), and rstf = (a or b) and not(the p4 state sampled on the falling CLK4X edge inside it), ending 4.06 ns, 3.92 ns and 4.12 ns after p1 rises, so that the fine preamplifiers amplify for about 0.75 ns (hand runs at each corner). With it the same hand deck read every code right at ff_hot, and ref_settle at tt (its times moved to these) printed preamp_step_lsb 0.011 and 0 wrong decisions of 8, against 1.16 and 4 of 8 with the present clock. It is not in design/clockgen.sp yet, because two short benches at ss_cold did not pass with it: slice_decision, with the slice bench's phases moved to the same times, made 2 wrong decisions in each of its 4 samples (a slice 1 mV below its trip point read high right after +400 mV, at 0 and 16 LSB), also with 1.0 ns of amplification and with the input step at its old time, and swap_timing lost its events at ss_cold (its search windows follow the old latch time). Both must be understood before the change lands (signoff/pending, fine_timing).
+
+**The fine lines float at the operating point.** The counter starts in p1, where the swap is open and the two fine lines are tied by the equalizer with no DC path to anything. The operating point put them near ground, so the signal pairs' sources and the trim DAC's unit drains sat at about 40 mV, in triode. When the swap first closed, 2 ns into the run, the unit drains rose by 220 mV, and the charge of 64 unit gates moved the DAC's bias node nref up by 12.8 mV and vbn by 7 mV. nref carries about 1300 µm² of gate on a 0.8 µA diode and decayed by only 0.6 mV in the next 30 ns (a time constant of roughly 0.6 µs), while the replica's rnref, whose units' drains had stayed in saturation, did not move. The DAC then put about 45% more current into the signal pairs' half tails than the replica put into the reference pairs' (about 2.3% of a half tail), which moves the trip at the top threshold by about 5 mV. In the chip this happens once at power-up and has decayed to a fraction of a percent by the end of the controller's 3.6 µs calibration, but the bench's search starts 8 ns after the operating point. With the fine lines started at 0.65 V by an .ic (within 0.1 V of their common mode at every corner, as they are after any earlier sample) and the later clock above, the hand run read every code right, and nref and rnref stayed within 0.2 mV of each other over 60 ns. The adc bench does not start the lines that way yet; it belongs with the clock change (fine_timing).
+
+**The line overshoots while the bank is in reset.** With the later timing tried above the fine lines still stood about 3.5 mV above their final value until the reset ended, and fell by that much when the 20 preamplifiers left reset (their stage-1 drains separate by up to 0.2 V, and the signal gates' drain capacitance pulls the lines). The follower's 0.7 pF gate-source capacitance couples part of each line swing into the floating hold node, which swung by 39 mV when the swap closed and returned to within 0.5 mV. Neither changes a decision in the runs above, and both are kept in mind for the corners.
+
 ## What is still open
 
-With the calibration search in the same transient, the adc bench reads 3.0 LSB and 7 missing codes at tt (signoff/pending). The fine bank over-reads the magnitude by 1 to 3 LSB in samples right after a change of b. A lone slice (preamplifier, trim DAC and latches, signal and references from followers on ideal sources) with a 16-LSB reference step at the converter's time and the present fine reset came within 2.3 mV of its steady output at the fine latch, about 0.15 LSB at the input, and within 1.1 mV with the replica units shrunk to w=8u l=4u. ref_settle, where all 20 preamplifiers step together, shows about 1.2 LSB with ideal reference steps. So the rest of the error comes from what the preamplifiers share (vbn, the fine lines, the tap followers), which is where the next runs should look. Two things are already ruled out or qualified. A copy of the ref_settle deck at tt with 200 pF from vbn and from vbp to ground gave the same preamp_step_lsb (1.14 LSB against 1.16 LSB), so the bias lines are not the path. And ref_settle puts the coarse edges 2.05 ns after p1 rises, about 0.3 ns later than the converter does at tt now (1.75 ns in the hand runs), so its preamplifier figures are pessimistic for tt by that much time.
+At ss_cold the same hand deck (coarse trims at 32, fine lines left to the operating point) read 0 50 0 48 13 32 63 14 63 15 50 31 with the later timing tried above, against 0 51 0 49 12 33 63 13 63 14 51 30 with the intermediate clock of the table's second row: the fine bank over-reads by up to 3 LSB next to 16 LSB, where the selects change 2.8 ns after p1 rises and leave the references 1.1 ns before the reset ends. That belongs to the corners (signoff/pending, staircase).

@@ -56,6 +56,8 @@ The common-mode kick is now 20 mV to 75 mV and gone within a few hundred picosec
 
 The preamplifier error is what decides whether the converter reads right after a change of b. At tt it is 0.64 LSB, and the same slices fed with ideal reference steps at the same time show 0.60 LSB, so the MUX adds little there. At ss_cold and ff_hot the ideal steps alone leave 1.9 LSB and 0.43 LSB, so the larger part is the preamplifier's recovery from a 16-LSB reference step (and the disturbance that 20 preamplifiers stepping at once put on the shared signal lines). The reference path adds 1.6 LSB at ss_cold, where it has not settled, and 0.4 LSB at ff_hot. At ff_hot the change arrives during the preamplifier reset and still leaves its mark, which points at a slow node that the reset does not clear (the stage-1 sources behind the degeneration). With these figures the slices next to their threshold decide wrongly after a change of b at every corner but tt, and once of 8 at tt.
 
+A copy of the bench with its times moved to the later fine reset and latch tried in doc/notes/adc-fine-timing.md (coarse outputs 1.78 ns after p1 rises at tt, fine reset to 4.06 ns, fine latch at 4.80 ns) printed at tt `ref_settle_mv` 0.083, `preamp_kick_lsb` 0.019, `preamp_step_lsb` 0.011 and 0 wrong decisions of 8, against 1.09, 1.54, 1.16 and 4 of 8 from the bench as it stands (signoff sim, schematic, no mismatch). The 1.2 LSB that ideal steps leave in this bench is therefore the preamplifiers' recovery from a step that comes only 0.45 ns before the bench's fine reset ends, not something that the 20 preamplifiers share. The bench keeps its present times until that clock is adopted.
+
 ## Power
 
 The 67 tap followers draw 2.47 mA at tt (36.8 µA each, 2.12 mA at ss_cold and 2.75 mA at ff_hot), against 1.69 mA for 46 per-slice followers at the same current, so VDDA grows by 0.77 mA or 0.93 mW. The fine select driver takes 3.4 pC per change of b at tt, which is 0.68 mA when b changes in every sample (as in the staircase), against about 0.25 mA for the old driver. Together the worst case adds about 1.2 mA, or 1.4 mW.
