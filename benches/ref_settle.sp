@@ -3,15 +3,18 @@ ref_settle: fine reference path after a change of the sub-range bit
 .options method=gear reltol=1e-4 klu
 .include $ROOT/design/slice.sp
 
-* The coarse SR outputs change about 2.05 ns after p1 rises at tt, 2.45 ns at
-* ss_cold and 1.9 ns at ff_hot, and the selects follow about 0.5, 0.8 and
-* 0.4 ns later. A deck sees only its corner's supply, so both are picked from vdd.
-* These times belong to the clock generator with ckc 0.4 ns after p2 and to the
-* break-before-make select driver. The converter now gets its coarse outputs
-* about 1.75 ns after p1 rises at tt and its selects 0.26 ns later, so the
-* figures here are pessimistic by about 0.5 ns at tt.
-.param tc = {vdd < 1.14 ? 2.45n : (vdd > 1.26 ? 1.9n : 2.05n)}
-.param tsel = {vdd < 1.14 ? 0.8n : (vdd > 1.26 ? 0.4n : 0.5n)}
+* Times from p1 rising, as the whole converter makes them (hand runs of
+* doc/notes/adc-fine-timing.md, schematic). The coarse SR outputs change about
+* 1.78 ns after p1 rises at tt, 2.07 ns at ss_cold and 1.62 ns at ff_hot, and the
+* selects follow about 0.41, 0.75 and 0.30 ns later. The fine reset (rstf) runs from
+* 0.94, 1.45 and 0.99 ns to 4.06, 3.92 and 4.12 ns, and the fine latch clock
+* (ckf) rises at 4.80, 4.66 and 4.85 ns. A deck sees only its corner's supply,
+* so each time is picked from vdd.
+.param tc = {vdd < 1.14 ? 2.07n : (vdd > 1.26 ? 1.62n : 1.78n)}
+.param tsel = {vdd < 1.14 ? 0.75n : (vdd > 1.26 ? 0.30n : 0.41n)}
+.param trst = {vdd < 1.14 ? 1.45n : (vdd > 1.26 ? 0.99n : 0.94n)}
+.param wrst = {vdd < 1.14 ? 2.47n : (vdd > 1.26 ? 3.14n : 3.12n)}
+.param tckf = {vdd < 1.14 ? 4.66n : (vdd > 1.26 ? 4.85n : 4.80n)}
 
 * preamplifier and trim DAC of a slice whose latch is left out
 .subckt preload sigp sign refp refn rst vbn vdda vss
@@ -138,10 +141,9 @@ xcwq2 c2 0 cparasitic c=10f
 xcwq0 c0 0 cparasitic c=10f
 vcal cal 0 0
 
-* fine preamplifier reset (rstf, 1.77 ns from p2) and fine latch clock (2.62 ns
-* after rstf rises, half a period), as the clock generator makes them at tt
-vrst p2 0 pulse(0 {vdd} 1.275n 50p 50p 1.72n 5n)
-vckf ckf 0 pulse(0 {vdd} 3.895n 50p 50p 2.45n 5n)
+* fine preamplifier reset (rstf) and fine latch clock (ckf, high for 2.35 ns)
+vrst p2 0 pulse(0 {vdd} {trst-25p} 50p 50p {wrst} 5n)
+vckf ckf 0 pulse(0 {vdd} {tckf-25p} 50p 50p 2.3n 5n)
 
 * select drivers; the coarse one holds b low
 xselfine c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
@@ -227,9 +229,17 @@ tran 10p 31n 0 10p
 linearize
 
 * Everything is read on the linearized 10 ps grid, 500 points a period; the
-* fine latch fires at point 392 of each period. The c edges are the first
+* fine latch fires at point lp of each period (480 at tt, 466 at ss_cold and
+* 485 at ff_hot, as tckf above). The c edges are the first
 * points past mid-supply, and each c line must cross exactly once each way.
 let n = length(time)
+let lp = 480
+if v(vdda)[100] lt 1.14
+  let lp = 466
+end
+if v(vdda)[100] gt 1.26
+  let lp = 485
+end
 let half = v(vdda)[100] / 2
 let later = time[1,n-1]
 let high2 = v(c2) gt half
@@ -282,7 +292,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     let away = abs(dif[$&start,$&stop] - dif[$&rstart,$&rstop])
     let kick = abs(cm[$&start,$&stop] - cm[$&rstart,$&rstop])
     let after = time[$&start,$&stop] - edges[j]
-    let latch = period[j] * 500 + 392
+    let latch = period[j] * 500 + lp
     let error_mv = 1e3 * (away[latch - start] + away[latch - start + 1]) / 2
     if j eq 0 or j eq 2
       let ref_settle_rise_mv = max(ref_settle_rise_mv, error_mv)
@@ -312,8 +322,8 @@ foreach k 1 2 17 18
   let j = 0
   while j < 4
     if ((j eq 0) or (j eq 2)) eq ($k lt 10)
-      let latch = period[j] * 500 + 392
-      let rlatch = reference[j] * 500 + 392
+      let latch = period[j] * 500 + lp
+      let rlatch = reference[j] * 500 + lp
       let change = (out[latch] + out[latch + 1]) / 2
       let steady = (out[rlatch] + out[rlatch + 1]) / 2
       let preamp_kick_mv = max(preamp_kick_mv, 1e3 * abs(change - steady))
@@ -333,8 +343,8 @@ foreach k 2 18
   let j = 0
   while j < 4
     if ((j eq 0) or (j eq 2)) eq ($k lt 10)
-      let latch = period[j] * 500 + 392
-      let rlatch = reference[j] * 500 + 392
+      let latch = period[j] * 500 + lp
+      let rlatch = reference[j] * 500 + lp
       let change = (out[latch] + out[latch + 1]) / 2
       let steady = (out[rlatch] + out[rlatch + 1]) / 2
       let preamp_step_lsb = max(preamp_step_lsb, 0.5 * abs(change - steady) / abs(steady))

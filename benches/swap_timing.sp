@@ -15,8 +15,9 @@ vcal cal 0 0
 xclock clk4x cal p1 p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
 
 * Held inputs in LSB: +-31.5, +-0.5 and near +-16, the sign changing every
-* sample. Each value is set after the fine latch has fired, 0.1 ns edges,
-* and one LSB is 6.25 mV on each input.
+* sample. Each value is set 4.15 ns into the period before the one that
+* samples it, during the hold, with 0.1 ns edges, and one LSB is 6.25 mV on
+* each input.
 .param side=0.00625
 vsp sp 0 pwl(
 + 0 {0.21+31.5*side} 4.15n {0.21+31.5*side} 4.25n {0.21-31.5*side} 9.15n {0.21-31.5*side} 9.25n {0.21+0.5*side}
@@ -132,7 +133,9 @@ let ckfon = v(ckf) gt half
 let ckcon = v(ckc) gt half
 
 * Samples 2 to 13, each read from 1 ns after its period starts until swen
-* falls. Times are taken at simulated points, 5 ps apart at most.
+* falls, which p1 brings about 0.35 ns after it rises (5.61 ns into the
+* period at ss_cold), so each search spans 4.9 ns and ends before the next
+* ckc. Times are taken at simulated points, 5 ps apart at most.
 let swen_margin_ps = 1e6
 let swap_overlap_errors = 0
 let fine_line_error_mv = 0
@@ -144,7 +147,7 @@ let missing = 0
 let k = 2
 while k le 13
   let start = k * 5e-9 + 1e-9
-  let inside = (t ge start) * (t lt start + 4.6e-9)
+  let inside = (t ge start) * (t lt start + 4.9e-9)
   let first = ckcon * inside
   let tckc = vecmin(t * first + (1 - first))
   let first = swenon * inside
@@ -155,7 +158,7 @@ while k le 13
   let tsettle = vecmax(t * unsettled * window)
   let first = conducting * window
   let tconduct = vecmin(t * first + (1 - first))
-  let first = ckfon * (t ge k * 5e-9 + 3.2e-9) * (t lt k * 5e-9 + 4.6e-9)
+  let first = ckfon * (t ge k * 5e-9 + 3.2e-9) * (t lt k * 5e-9 + 5.4e-9)
   let tckf = vecmin(t * first + (1 - first))
   if (tckc ge 1) or (tswen ge 1) or (tswenfall ge 1) or (tconduct ge 1) or (tckf ge 1)
     let missing = missing + 1

@@ -100,20 +100,23 @@ xmn81 p4 p4_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmp82 p4 p4_n vddd vddd sg13_lv_pmos w=3u l=0.13u
 
 * fine latch clock
-* A negative-edge master-slave flip-flop samples ab, so ckf rises half a CLK4X
-* period after p4 starts and falls half a period after p2 starts. Its input
-* changes only while CLK4X is high, so the counter's evaluation glitch never
-* reaches the slave.
+* A positive-edge master-slave flip-flop samples ab, so ckf rises with the
+* CLK4X edge that ends the p4 state and falls with the edge that ends the p2
+* state. The master is open while CLK4X is low, when the counter's outputs
+* are still, so the counter's evaluation glitch never reaches it. The slow
+* first buffer puts the latch about 0.75 ns after the fine reset ends and
+* about 0.2 ns before the next p1 (doc/notes/adc-fine-timing.md).
 xmn83 ckn ck vss vss sg13_lv_nmos w=1u l=0.13u
 xmp84 ckn ck vddd vddd sg13_lv_pmos w=2u l=0.13u
-xmn85 fm ck ab vss sg13_lv_nmos w=0.5u l=0.13u  $ master, open while CLK4X is high
-xmp86 fm ckn ab vddd sg13_lv_pmos w=0.5u l=0.13u
+xmn85 fm ckn ab vss sg13_lv_nmos w=0.5u l=0.13u  $ master, open while CLK4X is low
+xmp86 fm ck ab vddd sg13_lv_pmos w=0.5u l=0.13u
 xmn87 fmb fm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp88 fmb fm vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn89 fs ckn fmb vss sg13_lv_nmos w=0.5u l=0.13u  $ slave, open while CLK4X is low
-xmp90 fs ck fmb vddd sg13_lv_pmos w=0.5u l=0.13u
-xmn91 ckf_b0 fs vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmp92 ckf_b0 fs vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+xmn89 fs ck fmb vss sg13_lv_nmos w=0.5u l=0.13u  $ slave, open while CLK4X is high
+xmp90 fs ckn fmb vddd sg13_lv_pmos w=0.5u l=0.13u
+xmn91 ckf_b0 fs vss vss sg13_lv_nmos w=0.3u l=0.3u  $ slow stage, about 0.25 ns at tt
+xmp92 ckf_b0 fs vddd vddd sg13_lv_pmos w=0.6u l=0.3u
+xcdf ckf_b0 vss cap_cmim w=1.2u l=1.2u  $ MIM load sets the delay
 xmn93 ckf_b1 ckf_b0 vss vss sg13_lv_nmos w=2.7u l=0.13u
 xmp94 ckf_b1 ckf_b0 vddd vddd sg13_lv_pmos w=5.4u l=0.13u
 xmn95 ckf ckf_b1 vss vss sg13_lv_nmos w=12u l=0.13u  $ 20 latch clocks and 150 fF of wire
@@ -180,30 +183,37 @@ xcw9 p1 vss cparasitic c=50f  $ wire estimate
 xcw10 ckc vss cparasitic c=50f  $ wire estimate
 xcw11 rstc vss cparasitic c=50f  $ wire estimate
 
-* Fine preamplifier reset, from p2 until about 0.35 ns after the falling
-* CLK4X edge inside p3. It covers the swap and the reference MUX change, so
-* the fine preamplifiers start from zero on settled inputs, and it leaves
-* them about 0.85 ns to amplify before ckf.
-xgn1 gm ck b vss sg13_lv_nmos w=0.5u l=0.13u
-xgp1 gm ckn b vddd sg13_lv_pmos w=0.5u l=0.13u
+* Fine preamplifier reset, from the start of the p2 state (a rises) until
+* about 0.5 ns after the falling CLK4X edge inside the p4 state. It covers the
+* swap, the reference MUX change and the slew of the fine lines into the 20
+* signal gates, which end about 1.4 ns after swen at tt, so that the stage-1
+* sources have settled before the preamplifiers amplify. rstf = (a or b) and
+* not(p4 state seen at that falling edge).
+xp4n1 p4s a vss vss sg13_lv_nmos w=0.5u l=0.13u  $ p4s = nor(a, bb), the p4 state
+xp4n2 p4s bb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp4p1 p4s a p4m vddd sg13_lv_pmos w=1u l=0.13u
+xp4p2 p4m bb vddd vddd sg13_lv_pmos w=1u l=0.13u
+xgn1 gm ck p4s vss sg13_lv_nmos w=0.5u l=0.13u  $ master, open while CLK4X is high
+xgp1 gm ckn p4s vddd sg13_lv_pmos w=0.5u l=0.13u
 xgn2 gmb gm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xgp2 gmb gm vddd vddd sg13_lv_pmos w=1u l=0.13u
-xgn3 gs ckn gmb vss sg13_lv_nmos w=0.5u l=0.13u
+xgn3 gs ckn gmb vss sg13_lv_nmos w=0.5u l=0.13u  $ slave, open while CLK4X is low
 xgp3 gs ck gmb vddd sg13_lv_pmos w=0.5u l=0.13u
 
-* gs is not b, half a clock late, and gsd its slow copy
+* gs is not p4s, half a clock late, and gsd its buffered copy
 xgd1n gsi gs vss vss sg13_lv_nmos w=0.3u l=0.3u
 xgd1p gsi gs vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xgdc gsi vss cap_cmim w=3.2u l=3.2u  $ MIM load sets the delay
 xgd2n gsd gsi vss vss sg13_lv_nmos w=0.5u l=0.13u
 xgd2p gsd gsi vddd vddd sg13_lv_pmos w=1u l=0.13u
 
-xfn1 rstf_n a rf1 vss sg13_lv_nmos w=1.5u l=0.13u
-xfn2 rf1 ad rf2 vss sg13_lv_nmos w=1.5u l=0.13u
-xfn3 rf2 gsd vss vss sg13_lv_nmos w=1.5u l=0.13u
-xfp1 rstf_n a vddd vddd sg13_lv_pmos w=1u l=0.13u
-xfp2 rstf_n ad vddd vddd sg13_lv_pmos w=1u l=0.13u
-xfp3 rstf_n gsd vddd vddd sg13_lv_pmos w=1u l=0.13u
+* rstf_n = not((a or b) and gsd); a or b covers the p2, p3 and p4 states
+* without a gap, because b rises before a falls
+xfn1 rstf_n a rf1 vss sg13_lv_nmos w=1u l=0.13u
+xfn2 rstf_n b rf1 vss sg13_lv_nmos w=1u l=0.13u
+xfn3 rf1 gsd vss vss sg13_lv_nmos w=1u l=0.13u
+xfp1 rstf_n gsd vddd vddd sg13_lv_pmos w=1u l=0.13u
+xfp2 rstf_n a rfp vddd sg13_lv_pmos w=2u l=0.13u
+xfp3 rfp b vddd vddd sg13_lv_pmos w=2u l=0.13u
 xfb0n rstf_b0 rstf_n vss vss sg13_lv_nmos w=0.9u l=0.13u
 xfb0p rstf_b0 rstf_n vddd vddd sg13_lv_pmos w=1.8u l=0.13u
 xfb1n rstf_b1 rstf_b0 vss vss sg13_lv_nmos w=3.5u l=0.13u

@@ -115,12 +115,12 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 21
      - The +16 LSB coarse slice tripped about 2 LSB early at tt, and calibration fired the coarse latches at another time than conversion.
      - serious
-     - With CAL high the coarse reset (rstc) covers p1 and p2 and ckc follows p3 instead of p2, so the coarse preamplifiers amplify for the same time from reset to latch in both modes (within 3 ps). The early trip in conversion is still seen (doc/notes/adc-fine-timing.md) and is absorbed by the over-range.
+     - With CAL high the coarse reset (rstc) covers p1 and p2 and ckc follows p3 instead of p2, so the coarse preamplifiers amplify for the same time from reset to latch in both modes (within 3 ps). The early trip in conversion comes from the previous sample: after a full-scale step of the other sign the stage-1 source of the device turned off lags, and the coarse slices at +-16 LSB trip about 4 LSB early, 1 LSB more than the over-range takes. Source switches closed with the reset removed it but took the trim's effect away; not fixed yet (doc/notes/preamp-source-memory.md).
      - the adc bench prints the trim codes and coarse_trim_gap_codes; ancsub:spec:staircase_tt
    * - 22
      - After a change of sub-range the fine slices read 3 to 6 codes off, because the reference MUX switched the follower gates through the ladder and the select arrived late.
      - serious
-     - A tap follower on every ladder tap, a transmission-gate MUX after it (doc/notes/ref-path.md), a four-gate select driver without break-before-make, and a fine reset that lasts until the swap and the MUX have settled (doc/notes/adc-fine-timing.md).
+     - A tap follower on every ladder tap, a transmission-gate MUX after it (doc/notes/ref-path.md), a four-gate select driver without break-before-make, and a fine reset that lasts until the swap, the MUX and the fine lines' slew into the signal gates have settled, with the fine latch moved to just before the next track phase (doc/notes/adc-fine-timing.md).
      - ref_settle bench; ancsub:spec:staircase_tt (the order changes the sub-range at every sample)
    * - 23
      - At ss_cold the coarse preamplifiers left reset in calibration while the lines were still 0.38 V apart and trimmed their recovery tail.

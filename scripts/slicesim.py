@@ -65,12 +65,12 @@ xselect c0 c2 calin sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
 xmux ftap0p ftap0n ftap1p ftap1n fvrcm sel0 sel0b sel1 sel1b selc selcb refp refn vdda 0 refmux
 
 * clocks: static decisions take one clk edge at 0.1 ns, dynamic ones run
-* the fine-slice phases (rst as rstf for 1.77 ns, clk 2.62 ns after it rises,
-* for half a period), as the clock generator makes them at tt.
+* the fine-slice phases as the clock generator makes them at tt: rst as rstf
+* for 2.88 ns, and clk 3.65 ns after rst rises, high for 2.34 ns.
 * The operating point stands for the p1 of a steady input, so the first
 * period starts at p2.
-vrst rst 0 pulse(0 {{dynamic*vdd}} {{p2}} 50p 50p 1.72n {{period}})
-vclk clk 0 pulse(0 {{vdd}} {{dynamic ? p2+2.62n : 0.1n}} 50p 50p {{dynamic ? 2.45n : 20n}} {{dynamic ? period : 40n}})
+vrst rst 0 pulse(0 {{dynamic*vdd}} {{p2}} 50p 50p 2.88n {{period}})
+vclk clk 0 pulse(0 {{vdd}} {{dynamic ? p2+3.65n : 0.1n}} 50p 50p {{dynamic ? 2.34n : 20n}} {{dynamic ? period : 40n}})
 
 vd0 d0 0 {{b0}}
 vd1 d1 0 {{b1}}
@@ -154,12 +154,17 @@ class SliceSim:
         self.clocked = clocked
 
     def reads_one(self, x):
-        """Decision at input x (volts, differential, at the hold level)."""
+        """Decision at input x (volts, differential, at the hold level).
+
+        A clocked decision is read 1.35 ns after clk rises, where the register
+        edge (CKD) takes it in the converter at tt; at ss_cold a latch 1 mV from
+        its trip point is still regenerating 0.8 ns after clk.
+        """
         if self.clocked is None:
             raise RuntimeError("decision mode unknown after a two-period run")
         self.set_static(x=x)
         if self.clocked:
-            text = self.command(["tran 20p 3.7n 0 50p", "meas tran qv find v(q) at=3.6n"])
+            text = self.command(["tran 20p 5.1n 0 50p", "meas tran qv find v(q) at=5.0n"])
         else:
             text = self.command(["tran 20p 0.9n", "meas tran qv find v(q) at=0.85n"])
         self.decisions += 1
@@ -173,8 +178,8 @@ class SliceSim:
         """
         self.clocked = None
         text = self.command([f"alterparam code = {code}", f"alterparam thr = {threshold}", f"alterparam x0 = {previous!r}",
-                             f"alterparam x1 = {x!r}", "alterparam dynamic = 1", "reset", "save v(q)", "tran 20p 8.7n 0 50p",
-                             "meas tran qfirst find v(q) at=3.6n", "meas tran qv find v(q) at=8.6n"])
+                             f"alterparam x1 = {x!r}", "alterparam dynamic = 1", "reset", "save v(q)", "tran 20p 10.1n 0 50p",
+                             "meas tran qfirst find v(q) at=5.0n", "meas tran qv find v(q) at=10.0n"])
         self.decisions += 2
         return self.value(text, "qfirst") > self.vdd / 2, self.value(text, "qv") > self.vdd / 2
 

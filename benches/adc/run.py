@@ -28,6 +28,8 @@ CLOCK_DELAY = 0.3e-9
 FIRST_EDGE = CLOCK_DELAY + 25e-12
 PHASE_DELAY = 0.15e-9
 RESET_START = 0.5e-9
+# volts, within 0.1 V of the fine lines' common mode at every corner
+FINE_LINE_START = 0.65
 RESET_END = 8e-9
 # The search takes 19 register edges after reset, about 105 ns; the first
 # staircase sample comes after CAL has fallen and the MUXes have settled.
@@ -101,6 +103,10 @@ def deck(env, points, stop, start):
         "* KLU: a third less CPU a step than Sparse on this deck, and the only solver",
         "* whose operating point converged at every corner and seed tried",
         ".options klu",
+        "* Trapezoidal steps: at tt the same deck took 2793 s of CPU against 3914 s",
+        "* with gear (two runs side by side on a loaded machine), and both read the",
+        "* staircase alike but for one sample.",
+        ".options method=trap",
         "",
         "* supplies, ladder ends and bias from the system",
         "vdda vdda 0 {vdd}",
@@ -122,7 +128,14 @@ def deck(env, points, stop, start):
         "* The TSPC counter has no DC solution, so it starts in state 00, with the",
         "* flip-flops of ckf and of the fine reset in the matching state.",
         ".ic v(xdut.xclock.a)=0 v(xdut.xclock.b)=0 v(xdut.xclock.fm)={vddd} v(xdut.xclock.fs)=0",
-        "+ v(xdut.xclock.gm)=0 v(xdut.xclock.gs)={vddd}",
+        "+ v(xdut.xclock.gm)={vddd} v(xdut.xclock.gs)=0",
+        "* The counter starts in p1, where the swap is open and the fine lines float",
+        "* as a tied pair with no DC path. Left to the operating point they sit near",
+        "* ground, the trim DAC sources fall out of saturation, and the first closing",
+        "* of the swap kicks the DACs' slow bias nodes by about 13 mV, which takes",
+        "* microseconds to decay (doc/notes/adc-fine-timing.md). They start at the",
+        "* line common mode instead, as after any earlier sample.",
+        f".ic v(xdut.finep)={FINE_LINE_START} v(xdut.finen)={FINE_LINE_START}",
         "",
         "* controller inputs, 5 fF each",
         *[f"cin{name} {name} 0 5f" for name in outputs + ["ckd"]],

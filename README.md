@@ -19,27 +19,27 @@ Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitiz
 
 ## Results at tt
 
-Every figure below is from the schematic (no layout exists yet). The whole-converter figures come from the adc bench at tt in the clean-clone CI run described below (a hand run outside CI, with 2 µm in place of 4 µm NMOS switches on the reference MUX's refp side, gave the same codes and 11.64 mW). The other figures come from `signoff sim signoff/ancsub.toml BENCH --corner tt` on this repository. The typical conversion does not meet its limits yet, and the reasons stand in signoff/pending (fine_timing).
+Every figure below is from the schematic (no layout exists yet) and from `signoff sim signoff/ancsub.toml BENCH --corner tt` on this repository; the adc figures are from its nominal run (`--samples 0`). The typical conversion does not meet its limits yet, and the reasons stand in signoff/pending (coarse_memory).
 
 | Figure | Value at tt | Limit | Run | Source |
 |---|---|---|---|---|
-| Staircase code error (end-point fit) | 3.0 LSB | 1 LSB | adc, trims found in the same transient | schematic |
+| Staircase code error (end-point fit) | 4 LSB | 1 LSB | adc, trims found in the same transient | schematic |
 | Missing codes | 7 | 0 | adc | schematic |
-| VDDA power during the staircase, ladder current excluded | 11.66 mW (plan 9.0 mW) | 12 mW | adc | schematic |
-| VDDD power (clock generator) | 0.77 mW | | adc | schematic |
-| CPU time of one adc run, one core | 2270 s | 15 min (plan) | adc | |
-| Residual offset after trim, worst of -2, 0, 16, 17, 33 LSB | -2.69 mV to +1.69 mV over 8 seeds | ±3.125 mV | slice_offset, 8 mismatch samples | schematic |
-| Offset before trim | +1.3 mV to +17.4 mV over 8 seeds (reported) | ±25 mV (stretch) | slice_offset | schematic |
+| VDDA power during the staircase, ladder current excluded | 11.32 mW (plan 9.0 mW) | 12 mW | adc | schematic |
+| VDDD power (clock generator) | 0.76 mW | | adc | schematic |
+| CPU time of one adc run, one core | 2793 s (loaded machine) | 15 min (plan) | adc | |
+| Residual offset after trim, worst of -2, 0, 16, 17, 33 LSB | -3.06 mV to +1.94 mV over 8 seeds | ±3.125 mV | slice_offset, 8 mismatch samples | schematic |
+| Offset before trim | +2.0 mV to +18.5 mV over 8 seeds (reported) | ±25 mV (stretch) | slice_offset | schematic |
 | Wrong decisions 1 mV from the trip point after full scale | 0 in 4 seeds | 0 | slice_decision | schematic |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc (-66.2 at ss_cold, -61.9 at ff_hot) | -50 dBc | th_thd | schematic |
 | Follower gain | 0.976 | | th_thd | schematic |
 | T/H differential gain error | 0.07% | | front_gain | schematic |
-| Swap select settled before the switches conduct | 147 ps (290 ps ss_cold, 70 ps ff_hot) | > 0 (own row) | swap_timing | schematic |
+| Swap select settled before the switches conduct | 148 ps (295 ps ss_cold, 65 ps ff_hot) | > 0 (own row) | swap_timing | schematic |
 | Hold nodes settled after power-up | 0.64 periods | 4 periods (own row) | startup | schematic |
 
-At ss_cold one of the 24 slice_offset runs misses the residual limit (+6.19 mV at 33 LSB, sample 8), and stands in signoff/pending. doc/notes/adc-fine-timing.md describes the hand runs of the whole converter that led to the present timing.
+At ss_cold and at ff_hot two of the 8 slice_offset runs each miss the residual limit (+6.69 mV and +3.56 mV at ss_cold, +3.44 mV and -3.19 mV at ff_hot), and stand in signoff/pending. doc/notes/adc-fine-timing.md describes the hand runs of the whole converter that led to the present timing, and doc/notes/preamp-source-memory.md the coarse memory that the typical staircase still shows.
 
-The CPU time of one adc run at tt is 2270 s in CI (2250 s in the hand run), against the plan's 15 minutes, and 2060 s to 2590 s over CI's seven runs (tt, and two mismatch samples at each corner). A whole `.ci/run` on a clean clone of this repository, with an empty HOME, on this 8-core machine, took 44 minutes of wall time (310 minutes of CPU) and ended in SIGNOFF OPEN. In that run the adc bench gave 3.0 LSB and 7 missing codes at tt and 11.66 mW of VDDA power, the same as the hand run.
+The CPU time of one adc run at tt was 2793 s with trapezoidal steps, as the bench now runs, and 3914 s with gear, in two hand runs side by side on a loaded machine, against the plan's 15 minutes. CI runs seven of them (tt, and two mismatch samples at each corner) side by side. The previous whole `.ci/run` on a clean clone with an empty HOME, with gear and before the fine reset and latch moved later, took 82 minutes of wall time on this 8-core machine, which ran about 1.6 times slower that day than in the run before (44 minutes), and ended in SIGNOFF OPEN.
 
 ## Running it
 

@@ -27,10 +27,10 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 |---|---|
 | p1 | track, about 0.95 ns; its falling edge is the sampling instant |
 | p2, p3, p4 | the next three quarters of the 5 ns sample period, non-overlapping (each about 0.95 ns, with gaps) |
-| ckf | from the falling CLK4X edge in p4 (about p4 + 0.4 ns, 3.0 ns after the sampling instant) to the falling CLK4X edge in the next p2 (fine latches) |
+| ckf | from the CLK4X edge that ends the p4 state, through a slow buffer (3.9 ns after the sampling instant at tt, about 0.2 ns before the next p1), to the edge that ends the next p2 state (fine latches) |
 | ckc | from the start of p2 to the end of p3 (coarse latches); with cal high, from the start of p3 to the end of p4 |
 | rstc | p1 (coarse preamplifier reset); with cal high, p1 and p2 |
-| rstf | from the start of p2 to about 0.35 ns after the falling CLK4X edge in p3 (fine preamplifier reset), about 0.85 ns before ckf rises |
+| rstf | from the start of the p2 state (about the sampling instant) to about 0.5 ns after the falling CLK4X edge inside the p4 state (fine preamplifier reset), about 0.75 ns before ckf rises |
 | swen | from after the coarse decision (made by swenable) until p1 rises |
 | ckd | the rising edge of p2 (controller register clock) |
 

@@ -4,21 +4,23 @@ Ancsub converts a 0.8 Vpp differential input to 6 bits at 200 MS/s. It is a two-
 
 ## Operation
 
-A sample period is 5 ns, cut into four phases of about 0.95 ns, with gaps, by the clock generator from the 800 MHz CLK4X. The times below are from the adc bench's hand run at tt (schematic).
+A sample period is 5 ns, cut into four phases of about 0.95 ns, with gaps, by the clock generator from the 800 MHz CLK4X. The times below are from a hand run of the whole converter at tt (schematic, doc/notes/adc-fine-timing.md).
 
 | Time after the sampling instant | What happens |
 |---|---|
 | before 0 (P1) | The T/H tracks the input. The swap is open and the fine lines are tied together. The coarse preamplifiers are reset. |
-| 0 (P1 falls) | Sampling instant. The coarse preamplifiers start to amplify. |
-| 0.35 ns (P2 rises) | The coarse latches fire (ckc), and the fine preamplifiers are reset from here (rstf). CKD rises and registers the previous sample's thermometer codes. |
-| about 0.8 ns | The coarse outputs are valid and set the reference MUXes. |
-| about 1.1 ns | swen closes the swap, once all three coarse latches have decided and a replica of the sign path has settled. |
-| 2.2 ns | The fine reset ends, after the fine lines and the references have settled. |
-| 3.0 ns (ckf, the falling CLK4X edge inside P4) | The fine latches fire and regenerate for half a period. |
+| 0 (P1 falls) | Sampling instant. The coarse preamplifiers start to amplify, and the fine preamplifiers are reset from here (rstf). |
+| 0.26 ns (P2 rises) | CKD rises and registers the previous sample's thermometer codes. |
+| 0.39 ns | The coarse latches fire (ckc). |
+| about 0.88 ns | The coarse outputs are valid; the reference MUXes switch about 0.4 ns later. |
+| about 1.06 ns | swen closes the swap, once all three coarse latches have decided and a replica of the sign path has settled. |
+| 3.15 ns | The fine reset ends, after the fine lines have slewed into the 20 signal gates and settled and the references have settled. |
+| 3.89 ns (ckf, the CLK4X edge that ends the P4 state, through a slow buffer) | The fine latches fire and regenerate for about 2.35 ns. |
+| 4.09 ns | P1 rises: the next sample is tracked. |
 
-The fine latches get half a period because they decide on the smallest inputs (code centres lie only 6 mV from their thresholds), and because their SR latches must hold still through the next CKD edge. The probability that a latch is still undecided falls as exp(−t/τ) with its regeneration time constant τ, so with 2.5 ns any τ below 100 ps leaves an undecided output less than once in e^25 (about 10^11) decisions. The latch's τ has not been measured yet.
+The fine latches stay clocked for about 2.35 ns, so their SR latches hold still through the next CKD edge, but CKD registers their decisions about 1.37 ns after ckf at tt. That is the time a fine latch has to resolve, and the fine latches decide on the smallest inputs (code centres lie only 6 mV from their thresholds). A slice held 1 mV from its trip point at ss_cold had not resolved 0.8 ns after its latch clock (slice bench, hand run, doc/notes/adc-fine-timing.md), so the slice benches read their clocked decisions 1.35 ns after the latch clock. The latch's regeneration time constant has not been measured yet, so the rate of undecided outputs is not known.
 
-The rate is set by the chain from the sampling instant to the fine latch: coarse amplification and decision, the swap and the MUX, the settling of the fine lines and references, and the fine amplification. The stage-1 pairs are degenerated, so a fine line that still moves passes its slope into the preamplifier output through the source capacitance. The fine reset therefore lasts until the lines have settled, and the fine preamplifiers amplify for about 0.85 ns. doc/notes/adc-fine-timing.md, doc/notes/logic-clockgen.md and doc/notes/swap-timing.md give the measured timing.
+The rate is set by the chain from the sampling instant to the fine latch: coarse amplification and decision, the swap and the MUX, the settling of the fine lines and references, and the fine amplification. The stage-1 pairs are degenerated, so a fine line that still moves passes its slope into the preamplifier output through the source capacitance. The fine reset therefore lasts until the lines have settled, and the fine preamplifiers amplify for about 0.75 ns, until ckf about 0.2 ns before the next track phase. doc/notes/adc-fine-timing.md, doc/notes/logic-clockgen.md and doc/notes/swap-timing.md give the measured timing.
 
 ## The PMOS source follower
 
@@ -48,16 +50,16 @@ With CAL high the T/H keeps sampling and ties its two hold capacitors during hol
 
 ## Measured so far
 
-All figures are from the schematic. The slice and T/H figures come from `signoff sim signoff/ancsub.toml BENCH` on this repository (8 mismatch samples a corner for slice_offset, 4 for slice_decision). The whole-converter figures come from the adc bench in a CI run on a clean clone (tt without mismatch, ss_cold and ff_hot with mismatch seed 1), described in the README.
+All figures are from the schematic. The slice and T/H figures come from `signoff sim signoff/ancsub.toml BENCH` on this repository (8 mismatch samples a corner for slice_offset, 4 for slice_decision). The whole-converter figures at tt come from `signoff sim signoff/ancsub.toml adc --corner tt --samples 0` on this design (trapezoidal steps, as the bench runs); those at ss_cold and ff_hot (mismatch seed 1) come from a CI run of the design before the fine reset and latch moved later, and CI's newest figures stand in its log.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Staircase code error, missing codes | 3.0 LSB, 7 | 7.0 LSB, 27 (seed 1) | 1.0 LSB, 6 (seed 1) | adc |
-| VDDA power, ladder current excluded | 11.66 mW | 9.54 mW (seed 1) | 13.67 mW (seed 1) | adc |
+| Staircase code error, missing codes | 4 LSB, 7 | 7.0 LSB, 27 (seed 1, earlier timing) | 1.0 LSB, 6 (seed 1, earlier timing) | adc |
+| VDDA power, ladder current excluded | 11.32 mW | 9.54 mW (seed 1, earlier timing) | 13.67 mW (seed 1, earlier timing) | adc |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc | -66.2 dBc | -61.9 dBc | th_thd |
 | Follower gain | 0.976 | | 0.975 | th_thd |
-| Residual offset after trim, worst over 8 seeds | -2.69 mV | +6.19 mV | -3.06 mV | slice_offset |
+| Residual offset after trim, worst over 8 seeds | -3.06 mV | +6.69 mV | +3.44 mV | slice_offset |
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
-| Swap select settled before the switches conduct | 147 ps | 290 ps | 70 ps | swap_timing |
+| Swap select settled before the switches conduct | 148 ps | 295 ps | 65 ps | swap_timing |
 
-The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision. The typical staircase does not meet its limits yet: the fine reset ends before the fine lines have slewed into the 20 signal gates, so both banks over-read the magnitude at the top of each sub-range (signoff/pending, fine_timing; doc/notes/adc-fine-timing.md).
+The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision. The typical staircase does not meet its limits yet: the fine bank reads right, but after a full-scale input of the other sign the coarse slices at ±16 LSB trip about 4 LSB early, 1 LSB more than the over-range takes, because the stage-1 source of the device that the step turns off lags (signoff/pending, coarse_memory; doc/notes/preamp-source-memory.md).

@@ -38,9 +38,9 @@ With the calibration search in the same transient, the adc bench read 3.0 LSB an
 
 | Run (tt, schematic, hand deck) | Codes read | Worst error |
 |---|---|---|
-| Design as committed (design/clockgen.sp) | 0 48 0 47 14 32 63 15 63 16 49 31 | 1 (2.5 LSB of over-read inside the clipped codes) |
-| tried: ckf from a positive-edge flip-flop, 4.60 ns after p1 rises; rstf to 3.57 ns | 0 48 0 46 15 32 63 16 63 17 48 31 | 1 |
-| rstf to 4.06 ns and ckf at 4.80 ns (tried, not adopted yet) | 0 47 0 46 15 32 63 16 63 17 48 31 | 1 |
+| Earlier clock generator | 0 48 0 47 14 32 63 15 63 16 49 31 | 1 (2.5 LSB of over-read inside the clipped codes) |
+| ckf from a positive-edge flip-flop, 4.60 ns after p1 rises; rstf to 3.57 ns | 0 48 0 46 15 32 63 16 63 17 48 31 | 1 |
+| rstf to 4.06 ns and ckf at 4.80 ns (design/clockgen.sp now) | 0 47 0 46 15 32 63 16 63 17 48 31 | 1 |
 | the same, fine lines starting at the line common mode (.ic) | 0 47 1 46 15 32 63 16 62 17 48 31 | 0 |
 
 **The fine lines slew into the signal gates.** When the swap closes (swen, about 2.0 ns after p1 rises at tt), each fine line moves from the equalized common mode to its half of the signal. The rising line is pulled up only by the signal follower's 480 µA current source, and the line carries the 20 stage-1 signal gates, which in weak inversion load it with their gate-bulk capacitance far more than the plan's 15 fF a slice. The line rose at about 170 mV/ns and came within 1 mV about 1.4 ns after swen, while the fine reset ended 1.1 ns after swen. A degenerated pair's source nodes follow the last part of that approach slowly, with the gate-source and bulk capacitance of the weaker device, which at 30 LSB carries only about 19 µA, so the stage-1 current still crept by about 1.3 mV of degeneration voltage after the reset ended. A lone slice fed with the recorded fine-line and reference waveforms reproduced it: its trip point at 31 LSB lay 0.25 LSB below the trip with steady lines. Ending the reset later and firing the latch later removed it in that deck:
@@ -51,12 +51,16 @@ With the calibration search in the same transient, the adc bench read 3.0 LSB an
 
 Smaller signal and reference pairs (w = 8 µm or 4 µm instead of 16 µm) would load the lines less, but at ss_cold they leave the low half tail 104 mV or 72 mV of drain voltage at 33 LSB (147 mV now, benches/op_top.sp), and in the lone deck they moved the trip point at 31 LSB by -0.7 LSB and -1.3 LSB even with steady lines, so the pairs stay at 16 µm.
 
-A clock generator that does this was tried in the whole converter: ckf from a positive-edge flip-flop on ab with a slow first buffer, rising 4.80 ns after p1 rises at tt, 4.66 ns at ss_cold and 4.85 ns at ff_hot (p1 rises again at 5.0 ns), and rstf = (a or b) and not(the p4 state sampled on the falling CLK4X edge inside it), ending 4.06 ns, 3.92 ns and 4.12 ns after p1 rises, so that the fine preamplifiers amplify for about 0.75 ns (hand runs at each corner). With it the same hand deck read every code right at ff_hot, and ref_settle at tt (its times moved to these) printed preamp_step_lsb 0.011 and 0 wrong decisions of 8, against 1.16 and 4 of 8 with the present clock. It is not in design/clockgen.sp yet, because two short benches at ss_cold did not pass with it: slice_decision, with the slice bench's phases moved to the same times, made 2 wrong decisions in each of its 4 samples (a slice 1 mV below its trip point read high right after +400 mV, at 0 and 16 LSB), also with 1.0 ns of amplification and with the input step at its old time, and swap_timing lost its events at ss_cold (its search windows follow the old latch time). Both must be understood before the change lands (signoff/pending, fine_timing).
+The clock generator (design/clockgen.sp) now does this. ckf comes from a positive-edge flip-flop on ab with a slow first buffer and rises 4.80 ns after p1 rises at tt, 4.66 ns at ss_cold and 4.85 ns at ff_hot (p1 rises again at 5.0 ns), and rstf = (a or b) and not(the p4 state sampled on the falling CLK4X edge inside it) ends 4.06 ns, 3.92 ns and 4.12 ns after p1 rises, so the fine preamplifiers amplify for about 0.75 ns (hand runs of the clock generator at each corner). With it the same hand deck read every code right at ff_hot, and ref_settle at tt (its times moved to these) printed preamp_step_lsb 0.011 and 0 wrong decisions of 8, against 1.16 and 4 of 8 with the earlier clock.
 
-**The fine lines float at the operating point.** The counter starts in p1, where the swap is open and the two fine lines are tied by the equalizer with no DC path to anything. The operating point put them near ground, so the signal pairs' sources and the trim DAC's unit drains sat at about 40 mV, in triode. When the swap first closed, 2 ns into the run, the unit drains rose by 220 mV, and the charge of 64 unit gates moved the DAC's bias node nref up by 12.8 mV and vbn by 7 mV. nref carries about 1300 µm² of gate on a 0.8 µA diode and decayed by only 0.6 mV in the next 30 ns (a time constant of roughly 0.6 µs), while the replica's rnref, whose units' drains had stayed in saturation, did not move. The DAC then put about 45% more current into the signal pairs' half tails than the replica put into the reference pairs' (about 2.3% of a half tail), which moves the trip at the top threshold by about 5 mV. In the chip this happens once at power-up and has decayed to a fraction of a percent by the end of the controller's 3.6 µs calibration, but the bench's search starts 8 ns after the operating point. With the fine lines started at 0.65 V by an .ic (within 0.1 V of their common mode at every corner, as they are after any earlier sample) and the later clock above, the hand run read every code right, and nref and rnref stayed within 0.2 mV of each other over 60 ns. The adc bench does not start the lines that way yet; it belongs with the clock change (fine_timing).
+Two short benches at ss_cold failed when they were first moved to these times, and both were the benches' own timing. slice_decision made 2 wrong decisions in each of its 4 samples (a slice 1 mV below its trip point read high right after +400 mV). A hand run of that case (sample 1, saved internal nodes, against the same run with the same input in the period before) showed the stage-1 and stage-2 outputs equal within 0.02 mV at the latch edge, so no memory reached the latch; the StrongARM, with about 1 mV of input at ss_cold, had simply not resolved when the bench read q 0.8 ns after clk, and q still held the previous decision. The slice benches now read a clocked decision 1.35 ns after clk rises, where the register edge CKD takes it in the converter at tt (ckf at 4.80 ns, the next p2 at 6.18 ns; at ss_cold the converter leaves about 1.6 ns); with that slice_decision made no wrong decision in 4 samples at each of tt, ss_cold and ff_hot. swap_timing lost its events because swen, which p1 ends, falls 5.61 ns into the period at ss_cold and the bench searched each sample for only 4.6 ns from 1 ns; its search now spans 4.9 ns, which still ends before the next ckc.
 
-**The line overshoots while the bank is in reset.** With the later timing tried above the fine lines still stood about 3.5 mV above their final value until the reset ended, and fell by that much when the 20 preamplifiers left reset (their stage-1 drains separate by up to 0.2 V, and the signal gates' drain capacitance pulls the lines). The follower's 0.7 pF gate-source capacitance couples part of each line swing into the floating hold node, which swung by 39 mV when the swap closed and returned to within 0.5 mV. Neither changes a decision in the runs above, and both are kept in mind for the corners.
+**The fine lines float at the operating point.** The counter starts in p1, where the swap is open and the two fine lines are tied by the equalizer with no DC path to anything. The operating point put them near ground, so the signal pairs' sources and the trim DAC's unit drains sat at about 40 mV, in triode. When the swap first closed, 2 ns into the run, the unit drains rose by 220 mV, and the charge of 64 unit gates moved the DAC's bias node nref up by 12.8 mV and vbn by 7 mV. nref carries about 1300 µm² of gate on a 0.8 µA diode and decayed by only 0.6 mV in the next 30 ns (a time constant of roughly 0.6 µs), while the replica's rnref, whose units' drains had stayed in saturation, did not move. The DAC then put about 45% more current into the signal pairs' half tails than the replica put into the reference pairs' (about 2.3% of a half tail), which moves the trip at the top threshold by about 5 mV. In the chip this happens once at power-up and has decayed to a fraction of a percent by the end of the controller's 3.6 µs calibration, but the bench's search starts 8 ns after the operating point. The adc bench therefore starts the fine lines at 0.65 V by an .ic, within 0.1 V of their common mode at every corner, as they are after any earlier sample; with that and the later clock above the hand run read every code right, and nref and rnref stayed within 0.2 mV of each other over 60 ns.
+
+**The line overshoots while the bank is in reset.** With the later timing the fine lines still stood about 3.5 mV above their final value until the reset ended, and fell by that much when the 20 preamplifiers left reset (their stage-1 drains separate by up to 0.2 V, and the signal gates' drain capacitance pulls the lines). The follower's 0.7 pF gate-source capacitance couples part of each line swing into the floating hold node, which swung by 39 mV when the swap closed and returned to within 0.5 mV. Neither changes a decision in the runs above, and both are kept in mind for the corners.
 
 ## What is still open
 
-At ss_cold the same hand deck (coarse trims at 32, fine lines left to the operating point) read 0 50 0 48 13 32 63 14 63 15 50 31 with the later timing tried above, against 0 51 0 49 12 33 63 13 63 14 51 30 with the intermediate clock of the table's second row: the fine bank over-reads by up to 3 LSB next to 16 LSB, where the selects change 2.8 ns after p1 rises and leave the references 1.1 ns before the reset ends. That belongs to the corners (signoff/pending, staircase).
+At ss_cold the same hand deck (coarse trims at 32, fine lines left to the operating point) read 0 50 0 48 13 32 63 14 63 15 50 31 with the later timing, against 0 51 0 49 12 33 63 13 63 14 51 30 with the intermediate clock of the table's second row: the fine bank over-reads by up to 3 LSB next to 16 LSB, where the selects change 2.8 ns after p1 rises and leave the references 1.1 ns before the reset ends. That belongs to the corners (signoff/pending, staircase).
+
+With this timing and the fine lines started at their common mode, the adc bench at tt with its own search (`signoff sim signoff/ancsub.toml adc --corner tt --samples 0`) still printed 3 LSB and 6 missing codes with gear (4 LSB and 7 with trapezoidal steps), but every wrong code was m = 13 for an input of 10.5 to 12.5 LSB in magnitude (and 9.5 LSB with trapezoidal steps): the coarse slices at ±16 LSB had picked the upper sub-range, because they keep part of the previous sample (doc/notes/preamp-source-memory.md). Every other code was right.

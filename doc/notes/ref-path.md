@@ -34,7 +34,7 @@ Two more effects showed up on the way. At ss_cold the top tap follower (VREFP) h
 
 ## Settling figures
 
-benches/ref_settle.sp (figures below with the preamplifier's second stage at w=8u l=0.5u) holds the ladder from ideal VREFP and VREFN sources, all 67 tap followers, the fine and coarse select drivers and all 23 MUXes. Fine slices 0, 1, 2, 10, 17, 18 and 19 are whole slices from design/slice.sp, and the others are their preamplifier and trim DAC, all at trim code 32. Two signal followers hold 15.5 LSB on the signal lines, so slices 1 and 2 (b = 1) and 17 and 18 (b = 0) sit 0.5 LSB from their thresholds. c0 and c2 come from SR latch cells and cross mid-supply 2.05 ns (tt), 2.45 ns (ss_cold) or 1.9 ns (ff_hot) after p1 rises. The fine preamplifiers are reset in p2, and the fine latch clock rises 0.625 ns after p4 and stays high for 2.5 ns. b changes four times, both ways by c2 and both ways by c0, and each change is compared with a period of the same b without a change, at the same phase.
+benches/ref_settle.sp (figures in the first table below with the preamplifier's second stage at w=8u l=0.5u and the earlier clock generator) holds the ladder from ideal VREFP and VREFN sources, all 67 tap followers, the fine and coarse select drivers and all 23 MUXes. Fine slices 0, 1, 2, 10, 17, 18 and 19 are whole slices from design/slice.sp, and the others are their preamplifier and trim DAC, all at trim code 32. Two signal followers hold 15.5 LSB on the signal lines, so slices 1 and 2 (b = 1) and 17 and 18 (b = 0) sit 0.5 LSB from their thresholds. c0 and c2 come from SR latch cells and cross mid-supply 2.05 ns (tt), 2.45 ns (ss_cold) or 1.9 ns (ff_hot) after p1 rises. The fine preamplifiers are reset in p2, and the fine latch clock rises 0.625 ns after p4 and stays high for 2.5 ns. b changes four times, both ways by c2 and both ways by c0, and each change is compared with a period of the same b without a change, at the same phase.
 
 | Figure (ref_settle, schematic, no mismatch) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -56,7 +56,19 @@ The common-mode kick is now 20 mV to 75 mV and gone within a few hundred picosec
 
 The preamplifier error is what decides whether the converter reads right after a change of b. At tt it is 0.64 LSB, and the same slices fed with ideal reference steps at the same time show 0.60 LSB, so the MUX adds little there. At ss_cold and ff_hot the ideal steps alone leave 1.9 LSB and 0.43 LSB, so the larger part is the preamplifier's recovery from a 16-LSB reference step (and the disturbance that 20 preamplifiers stepping at once put on the shared signal lines). The reference path adds 1.6 LSB at ss_cold, where it has not settled, and 0.4 LSB at ff_hot. At ff_hot the change arrives during the preamplifier reset and still leaves its mark, which points at a slow node that the reset does not clear (the stage-1 sources behind the degeneration). With these figures the slices next to their threshold decide wrongly after a change of b at every corner but tt, and once of 8 at tt.
 
-A copy of the bench with its times moved to the later fine reset and latch tried in doc/notes/adc-fine-timing.md (coarse outputs 1.78 ns after p1 rises at tt, fine reset to 4.06 ns, fine latch at 4.80 ns) printed at tt `ref_settle_mv` 0.083, `preamp_kick_lsb` 0.019, `preamp_step_lsb` 0.011 and 0 wrong decisions of 8, against 1.09, 1.54, 1.16 and 4 of 8 from the bench as it stands (signoff sim, schematic, no mismatch). The 1.2 LSB that ideal steps leave in this bench is therefore the preamplifiers' recovery from a step that comes only 0.45 ns before the bench's fine reset ends, not something that the 20 preamplifiers share. The bench keeps its present times until that clock is adopted.
+### With the present clock generator
+
+The bench now takes its times from the whole converter's hand runs (doc/notes/adc-fine-timing.md): the coarse outputs change 1.78 ns, 2.07 ns and 1.62 ns after p1 rises at tt, ss_cold and ff_hot, the fine reset runs to 4.06 ns, 3.92 ns and 4.12 ns, and the fine latch fires at 4.80 ns, 4.66 ns and 4.85 ns. `signoff sim signoff/ancsub.toml ref_settle --corner tt` (schematic, no mismatch) then gives:
+
+| Figure at tt | Earlier clock | Present clock |
+|---|---|---|
+| `ref_settle_mv` | 1.09 | 0.083 |
+| `available_ns`, `ref_time_margin_pct` | 1.73, 1 % | 2.88, 70 % |
+| `preamp_kick_lsb` | 1.54 | 0.019 |
+| `preamp_step_lsb` (ideal reference steps) | 1.16 | 0.011 |
+| `decision_errors` of 8 | 4 | 0 |
+
+The earlier column is the same bench with its old times (rstf ending 0.45 ns after the reference step, the fine latch at 3.90 ns). The 1.2 LSB that ideal steps left there was the preamplifiers' recovery from a step that came too close to the end of the reset, not something the 20 preamplifiers share. ss_cold and ff_hot have not been rerun by hand with the present clock; CI runs the bench at every corner.
 
 ## Power
 

@@ -59,6 +59,17 @@ Three changes followed, made for the whole converter (doc/notes/adc-fine-timing.
 
 Both the margin and the overlap count are rows of signoff/ancsub.toml (swen_margin, swap_overlap). The table above this section is from the first form and is kept for the trials below.
 
+## With the later fine latch
+
+The fine reset and latch then moved later (ckf 4.80 ns after p1 rises at tt, doc/notes/adc-fine-timing.md). The bench's search for ckf in each sample moved with it (3.2 ns to 5.4 ns into the period), and each sample is now searched for 4.9 ns from 1 ns, because at ss_cold swen falls 5.61 ns into the period, after the 4.6 ns that the search spanned before. `signoff sim signoff/ancsub.toml swap_timing --corner C` (schematic, no mismatch) gave:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| swen_margin_ps | 147.6 | 294.6 | 64.9 |
+| swap_overlap_errors | 0 | 0 | 0 |
+| fine_line_error_mv | 0.16 | 0.21 | 0.13 |
+| fine_window_ps | 2565 | 1740 | 2915 |
+
 ## Open problem at ss_cold
 
 At ss_cold the swap conducts only 1.58 ns to 1.88 ns after ckc, while ckf rises 2.08 ns after ckc, so the fine lines have 0.2 ns to 0.5 ns and are still 30 mV from their value at full scale when the fine latch fires. front-fine-settling.md needs about 1.1 ns for 0.6 mV at ss_cold. ckc itself comes 0.62 ns after p2 there. The sign settles 1.1 ns to 1.36 ns after ckc, and most of that is the SR latch driving c1 and the select decode, not the latch decision.
