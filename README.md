@@ -39,7 +39,7 @@ Every figure below is from the schematic (no layout exists yet) and from `signof
 
 At ss_cold and at ff_hot two of the 8 slice_offset runs each miss the residual limit (+6.69 mV and +3.56 mV at ss_cold, +3.44 mV and -3.19 mV at ff_hot), and stand in signoff/pending. doc/notes/adc-fine-timing.md describes the hand runs of the whole converter that led to the present timing, and doc/notes/preamp-source-memory.md the coarse memory that the typical staircase still shows.
 
-The CPU time of one adc run at tt was 2793 s with trapezoidal steps, as the bench now runs, and 3914 s with gear, in two hand runs side by side on a loaded machine, against the plan's 15 minutes. CI runs seven of them (tt, and two mismatch samples at each corner) side by side. The previous whole `.ci/run` on a clean clone with an empty HOME, with gear and before the fine reset and latch moved later, took 82 minutes of wall time on this 8-core machine, which ran about 1.6 times slower that day than in the run before (44 minutes), and ended in SIGNOFF OPEN.
+The CPU time of one adc run at tt was 2793 s with trapezoidal steps, as the bench now runs, and 3914 s with gear, in two hand runs side by side on a loaded machine, against the plan's 15 minutes. CI runs seven of them (tt, and two mismatch samples at each corner) side by side. A whole `.ci/run` on a clean clone of the commit that brought the later fine timing and trapezoidal steps, with an empty HOME, took 62 minutes of wall time on this 8-core machine (422 minutes of CPU; the five adc runs that finished took 2886 s to 3455 s of CPU each) and ended in SIGNOFF OPEN; the run before it, with gear, took 82 minutes. In that run two of the seven adc runs, ss_cold sample 1 and ff_hot sample 2, stopped with a time step too small, and stand in signoff/pending.
 
 ## Running it
 
