@@ -28,6 +28,10 @@ vsn sn 0 pwl(0 0.21
 rsp sp vinp 50
 rsn sn vinn 50
 
+* VRCM, the ladder midpoint through its source resistance
+vmid mid 0 0.21
+rmid mid vrcm 800
+
 * phases as in th_thd, sign low only for the negative levels
 vp1 p1 0 pulse(0 {vdd} 0.5n 50p 50p 1.15n 5n)
 vswen swen 0 pulse(0 {vdd} 2.35n 50p 50p 3.05n 5n)
@@ -37,7 +41,7 @@ vsign sign 0 pwl(0 {vdd}
 + 17.15n 0 17.17n {vdd}
 + 32.15n {vdd} 32.17n 0)
 
-xth vinp vinn holdp holdn p1 cal vdda 0 th
+xth vinp vinn holdp holdn p1 cal vrcm vdda 0 th
 xfp holdp outp vbp vdda 0 follower m=16
 xfn holdn outn vbp vdda 0 follower m=16
 xswap outp outn finep finen sign swen cal vdda 0 swap

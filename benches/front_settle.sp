@@ -13,13 +13,17 @@ vsn sn 0 0.01
 rsp sp vinp 50
 rsn sn vinn 50
 
+* VRCM, the ladder midpoint through its source resistance
+vmid mid 0 0.21
+rmid mid vrcm 800
+
 * phases as in th_thd; straight, crossed, straight in periods 1 to 3
 vp1 p1 0 pulse(0 {vdd} 0.5n 50p 50p 1.15n 5n)
 vswen swen 0 pulse(0 {vdd} 2.35n 50p 50p 3.05n 5n)
 vcal cal 0 0
 vsign sign 0 pwl(0 {vdd} 7.15n {vdd} 7.17n 0 12.15n 0 12.17n {vdd})
 
-xth vinp vinn holdp holdn p1 cal vdda 0 th
+xth vinp vinn holdp holdn p1 cal vrcm vdda 0 th
 xfp holdp outp vbp vdda 0 follower m=16
 xfn holdn outn vbp vdda 0 follower m=16
 xswap outp outn finep finen sign swen cal vdda 0 swap

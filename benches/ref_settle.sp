@@ -17,9 +17,9 @@ ref_settle: fine reference path after a change of the sub-range bit
 .param tckf = {vdd < 1.14 ? 4.66n : (vdd > 1.26 ? 4.85n : 4.80n)}
 
 * preamplifier and trim DAC of a slice whose latch is left out
-.subckt preload sigp sign refp refn rst vbn vdda vss
-xpre sigp sign refp refn outp outn trima trimb rst vbn vdda vss preamp
-xdac vss vss vss vss vss vdda trima trimb vbn vdda vss trimdac
+.subckt preload sigp sign refp refn rst vbn vdda vss params: coarse=0
+xpre sigp sign refp refn outp outn trima trimb rst vbn vdda vss preamp coarse={coarse}
+xdac vss vss vss vss vss vdda trima trimb vbn vdda vss trimdac coarse={coarse}
 xcwp outp vss cparasitic c=5f
 xcwn outn vss cparasitic c=5f
 .ends preload
@@ -151,11 +151,11 @@ xselcoarse vdda 0 cal csel0 csel0b csel1 csel1b cselc cselcb vdda 0 muxdrive
 
 * coarse MUXes at -16, 0 and +16 LSB with their preamplifiers
 xmuxc0 f17 f49 f17 f49 f33 csel0 csel0b csel1 csel1b cselc cselcb rc0p rc0n vdda 0 refmux
-xc0 finep finen rc0p rc0n 0 vbn vdda 0 preload
+xc0 finep finen rc0p rc0n 0 vbn vdda 0 preload coarse=1
 xmuxc1 f33 f33 f33 f33 f33 csel0 csel0b csel1 csel1b cselc cselcb rc1p rc1n vdda 0 refmux
-xc1 finep finen rc1p rc1n 0 vbn vdda 0 preload
+xc1 finep finen rc1p rc1n 0 vbn vdda 0 preload coarse=1
 xmuxc2 f49 f17 f49 f17 f33 csel0 csel0b csel1 csel1b cselc cselcb rc2p rc2n vdda 0 refmux
-xc2 finep finen rc2p rc2n 0 vbn vdda 0 preload
+xc2 finep finen rc2p rc2n 0 vbn vdda 0 preload coarse=1
 
 * fine MUXes and slices at trim code 32: whole slices at both ends, in the
 * middle and next to the input's thresholds, preamplifiers elsewhere

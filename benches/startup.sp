@@ -19,8 +19,12 @@ vsn sn 0 0.185
 rsp sp vinp 50
 rsn sn vinn 50
 
-xclk clk4x cal p1 p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
-xth vinp vinn holdp holdn p1 cal vdda 0 th
+* VRCM, the ladder midpoint through its source resistance
+vmid mid 0 0.21
+rmid mid vrcm 800
+
+xclk clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
+xth vinp vinn holdp holdn p1t cal vrcm vdda 0 th
 xfp holdp outp vbp vdda 0 follower m=16
 xfn holdn outn vbp vdda 0 follower m=16
 

@@ -12,7 +12,7 @@ xbias ibias vbn vbp vdda 0 bias
 vclk clks 0 pulse(0 {vddd} 0.2n 50p 50p 575p 1.25n)
 rclk clks clk4x 50
 vcal cal 0 0
-xclock clk4x cal p1 p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
+xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
 
 * Held inputs in LSB: +-31.5, +-0.5 and near +-16, the sign changing every
 * sample. Each value is set 4.15 ns into the period before the one that
@@ -34,10 +34,14 @@ vsn sn 0 pwl(
 rsp sp vinp 50
 rsn sn vinn 50
 
+* VRCM, the ladder midpoint through its source resistance
+vmid mid 0 0.21
+rmid mid vrcm 800
+
 .include $ROOT/design/slice.sp
 
 * T/H and signal followers
-xth vinp vinn holdp holdn p1 cal vdda 0 th
+xth vinp vinn holdp holdn p1t cal vrcm vdda 0 th
 xfollowp holdp linep vbp vdda 0 follower m=16
 xfollown holdn linen vbp vdda 0 follower m=16
 
@@ -55,9 +59,9 @@ xrefc2n t17 rc2n vbp vdda 0 follower m=1
 * coarse slices at -16, 0 and +16 LSB, trim code 32
 vtrimlo tlo 0 0
 vtrimhi thi 0 {vdd}
-xc0 linep linen rc0p rc0n rstc ckc tlo tlo tlo tlo tlo thi c0 c0p c0n vbn vdda 0 slice
-xc1 linep linen rc1p rc1n rstc ckc tlo tlo tlo tlo tlo thi c1 c1p c1n vbn vdda 0 slice
-xc2 linep linen rc2p rc2n rstc ckc tlo tlo tlo tlo tlo thi c2 c2p c2n vbn vdda 0 slice
+xc0 linep linen rc0p rc0n rstc ckc tlo tlo tlo tlo tlo thi c0 c0p c0n vbn vdda 0 slice coarse=1
+xc1 linep linen rc1p rc1n rstc ckc tlo tlo tlo tlo tlo thi c1 c1p c1n vbn vdda 0 slice coarse=1
+xc2 linep linen rc2p rc2n rstc ckc tlo tlo tlo tlo tlo thi c2 c2p c2n vbn vdda 0 slice coarse=1
 
 * swap enable and swap
 xswe c0p c0n c1p c1n c2p c2n p1 cal swen vdda 0 swenable

@@ -14,6 +14,10 @@ vsn sn 0 sin(0.21 -0.2 {fin})
 rsp sp vinp 50
 rsn sn vinn 50
 
+* VRCM, the ladder midpoint through its source resistance
+vmid mid 0 0.21
+rmid mid vrcm 800
+
 * phases: p1 high 1.2 ns, swen from the coarse decision (about p2 + 0.75 ns)
 * until just after the next p1 rises
 vp1 p1 0 pulse(0 {vdd} 0.5n 50p 50p 1.15n 5n)
@@ -87,7 +91,7 @@ vsign sign 0 pwl(0 0
 + 322.15n 0 322.17n {vdd}
 + 327.15n {vdd} 327.17n 0)
 
-xth vinp vinn holdp holdn p1 cal vdda 0 th
+xth vinp vinn holdp holdn p1 cal vrcm vdda 0 th
 xfp holdp outp vbp vdda 0 follower m=16
 xfn holdn outn vbp vdda 0 follower m=16
 xswap outp outn finep finen sign swen cal vdda 0 swap

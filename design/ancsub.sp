@@ -30,13 +30,13 @@
 * bias, clocks, swap enable and MUX selects; the coarse MUXes take their own
 * driver with b held low, so they switch only between their pair and VRCM
 xbias ibias vbn vbp vdda vss bias
-xclock clk4x cal p1 p2 p3 p4 ckc ckf rstc rstf ckd vddd vss clockgen
+xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd vss clockgen
 xswen lc0p lc0n lc1p lc1n lc2p lc2n p1 cal swen vdda vss swenable
 xselfine c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda vss muxdrive
 xselcoarse vdda vss cal csel0 csel0b csel1 csel1b cselc cselcb vdda vss muxdrive
 
 * sampling and signal lines
-xth vinp vinn holdp holdn p1 cal vdda vss th
+xth vinp vinn holdp holdn p1t cal t33 vdda vss th
 xfollowp holdp linep vbp vdda vss follower m=16
 xfollown holdn linen vbp vdda vss follower m=16
 xswap linep linen finep finen c1 swen cal vdda vss swap
@@ -199,13 +199,13 @@ xcwr66 r66 vss cparasitic c=20f
 * coarse slices at -16, 0 and +16 LSB, straight from the followers; each MUX has
 * its fixed pair and the VRCM state
 xmuxc0 r17 r49 r17 r49 r33 csel0 csel0b csel1 csel1b cselc cselcb rc0p rc0n vdda vss refmux
-xslicec0 linep linen rc0p rc0n rstc ckc trim_c0_0 trim_c0_1 trim_c0_2 trim_c0_3 trim_c0_4 trim_c0_5 c0 lc0p lc0n vbn vdda vss slice
+xslicec0 linep linen rc0p rc0n rstc ckc trim_c0_0 trim_c0_1 trim_c0_2 trim_c0_3 trim_c0_4 trim_c0_5 c0 lc0p lc0n vbn vdda vss slice coarse=1
 
 xmuxc1 r33 r33 r33 r33 r33 csel0 csel0b csel1 csel1b cselc cselcb rc1p rc1n vdda vss refmux
-xslicec1 linep linen rc1p rc1n rstc ckc trim_c1_0 trim_c1_1 trim_c1_2 trim_c1_3 trim_c1_4 trim_c1_5 c1 lc1p lc1n vbn vdda vss slice
+xslicec1 linep linen rc1p rc1n rstc ckc trim_c1_0 trim_c1_1 trim_c1_2 trim_c1_3 trim_c1_4 trim_c1_5 c1 lc1p lc1n vbn vdda vss slice coarse=1
 
 xmuxc2 r49 r17 r49 r17 r33 csel0 csel0b csel1 csel1b cselc cselcb rc2p rc2n vdda vss refmux
-xslicec2 linep linen rc2p rc2n rstc ckc trim_c2_0 trim_c2_1 trim_c2_2 trim_c2_3 trim_c2_4 trim_c2_5 c2 lc2p lc2n vbn vdda vss slice
+xslicec2 linep linen rc2p rc2n rstc ckc trim_c2_0 trim_c2_1 trim_c2_2 trim_c2_3 trim_c2_4 trim_c2_5 c2 lc2p lc2n vbn vdda vss slice coarse=1
 
 * fine slices: slice k compares the folded input with k - 2 LSB (tap pair 0)
 * or k + 14 LSB (tap pair 1, when b = c2 or not c0)

@@ -1,6 +1,6 @@
 * Clock generator, CLK4X to four 1.25 ns phases and the latch clocks
 
-.subckt clockgen clk4x cal p1 p2 p3 p4 ckc ckf rstc rstf ckd vddd vss
+.subckt clockgen clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd vss
 
 * clock input buffer
 xmn1 ckb clk4x vss vss sg13_lv_nmos w=0.5u l=0.13u  $ small load on the clock source
@@ -58,12 +58,20 @@ xmn45 p1_n_s1 bbd vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmp46 p1_n ab vddd vddd sg13_lv_pmos w=1u l=0.13u
 xmp47 p1_n bb vddd vddd sg13_lv_pmos w=1u l=0.13u
 xmp48 p1_n bbd vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmn49 p1_b0 p1_n vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmp50 p1_b0 p1_n vddd vddd sg13_lv_pmos w=1.2u l=0.13u
-xmn51 p1_b1 p1_b0 vss vss sg13_lv_nmos w=1.8u l=0.13u
-xmp52 p1_b1 p1_b0 vddd vddd sg13_lv_pmos w=3.6u l=0.13u
+xmn49 p1_b0 p1_n vss vss sg13_lv_nmos w=1.2u l=0.13u
+xmp50 p1_b0 p1_n vddd vddd sg13_lv_pmos w=2.4u l=0.13u
+xmn51 p1_b1 p1_b0 vss vss sg13_lv_nmos w=4u l=0.13u
+xmp52 p1_b1 p1_b0 vddd vddd sg13_lv_pmos w=8u l=0.13u
 xmn53 p1 p1_b1 vss vss sg13_lv_nmos w=6u l=0.13u  $ driver
 xmp54 p1 p1_b1 vddd vddd sg13_lv_pmos w=12u l=0.13u
+
+* T/H track clock, p1 held low with cal high. It is p1's last stage made a
+* NOR with cal, so the sampling edge keeps the timing of p1 and the T/H stays
+* open in calibration. p1_b0 and p1_b1 are sized for the two drivers.
+xmn145 p1t p1_b1 vss vss sg13_lv_nmos w=8u l=0.13u
+xmn146 p1t cal vss vss sg13_lv_nmos w=1u l=0.13u
+xmp147 p1t_s cal vddd vddd sg13_lv_pmos w=24u l=0.13u ng=3  $ static in conversion
+xmp148 p1t p1_b1 p1t_s vddd sg13_lv_pmos w=24u l=0.13u ng=3  $ two bootstrap clocks
 
 * p2, state 10
 xmn55 p2_n a p2_n_s0 vss sg13_lv_nmos w=1.5u l=0.13u
@@ -180,6 +188,7 @@ xmp140 ckd ckd_b0 vddd vddd sg13_lv_pmos w=4u l=0.13u
 xcw7 ckf vss cparasitic c=150f  $ wire estimate
 xcw8 p2 vss cparasitic c=150f  $ wire estimate
 xcw9 p1 vss cparasitic c=50f  $ wire estimate
+xcw14 p1t vss cparasitic c=30f  $ wire estimate
 xcw10 ckc vss cparasitic c=50f  $ wire estimate
 xcw11 rstc vss cparasitic c=50f  $ wire estimate
 

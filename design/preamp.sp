@@ -1,23 +1,31 @@
 * Two-stage comparator preamplifier, differential difference first stage
 
-.subckt preamp sigp sign refp refn outp outn trima trimb rst vbn vdda vss
+* coarse=1 doubles the stage-1 current on half the resistance, which keeps the
+* gain and the trim step and halves the time that a source turned off by a
+* full-scale step needs to catch up (doc/notes/preamp-source-memory.md).
+.subckt preamp sigp sign refp refn outp outn trima trimb rst vbn vdda vss params: coarse=0
 * signal pair, sources at trima and trimb
-* l=1u in weak inversion keeps VGS near 0.4 V at ss_cold under the low gate
-xsig1 s1n sigp trima vss sg13_lv_nmos w=16u l=1u ng=2
-xsig2 s1p sign trimb vss sg13_lv_nmos w=16u l=1u ng=2
-* 20 kohm degeneration, about 0.6 V at 30 uA, so the pair stays linear past 0.41 V
-xdegsig trima trimb vss rppd w=2u l=150u b=0
-* l=2u for four times the area of an l=1u mirror: half-tail mismatch
-* times the degeneration is the largest raw offset term
-xtail1 trima vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
-xtail2 trimb vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
+* l=1u in weak inversion keeps VGS near 0.4 V at ss_cold under the low gate.
+* The coarse pair is twice as wide for the same density, so its half tails
+* keep their headroom at ff_hot.
+xsig1 s1n sigp trima vss sg13_lv_nmos w={coarse ? 32u : 16u} l=1u ng={coarse ? 4 : 2}
+xsig2 s1p sign trimb vss sg13_lv_nmos w={coarse ? 32u : 16u} l=1u ng={coarse ? 4 : 2}
+* 20 kohm degeneration (10 kohm coarse), about 0.6 V across it at full
+* current, so the pair stays linear past 0.41 V
+xdegsig trima trimb vss rppd w={coarse ? 1u : 2u} l={coarse ? 37.5u : 150u} b=0
+* Fine: l=2u for four times the area of an l=1u mirror, because half-tail
+* mismatch times the degeneration is the largest raw offset term. Coarse:
+* l=1u, which puts less drain capacitance on the source node per amp; the
+* over-range takes the larger offset that the trim leaves.
+xtail1 trima vbn vss vss sg13_lv_nmos w={coarse ? 48u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
+xtail2 trimb vbn vss vss sg13_lv_nmos w={coarse ? 48u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
 
 * reference pair, identical
-xref1 s1p refp refa vss sg13_lv_nmos w=16u l=1u ng=2
-xref2 s1n refn refb vss sg13_lv_nmos w=16u l=1u ng=2
-xdegref refa refb vss rppd w=2u l=150u b=0
-xtail3 refa vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
-xtail4 refb vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
+xref1 s1p refp refa vss sg13_lv_nmos w={coarse ? 32u : 16u} l=1u ng={coarse ? 4 : 2}
+xref2 s1n refn refb vss sg13_lv_nmos w={coarse ? 32u : 16u} l=1u ng={coarse ? 4 : 2}
+xdegref refa refb vss rppd w={coarse ? 1u : 2u} l={coarse ? 37.5u : 150u} b=0
+xtail3 refa vbn vss vss sg13_lv_nmos w={coarse ? 48u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
+xtail4 refb vbn vss vss sg13_lv_nmos w={coarse ? 48u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
 
 * The trim DAC adds 32 units to each signal half tail at mid-code. A replica of
 * its reference adds the same to each reference half tail, so the two pairs
@@ -25,15 +33,16 @@ xtail4 refb vbn vss vss sg13_lv_nmos w=32u l=2u ng=4
 * at the top threshold by about 2.5 mV.
 xrsink rpref vbn vss vss sg13_lv_nmos w=1.6u l=2u ng=2
 xrpdio rpref rpref vdda vdda sg13_lv_pmos w=2u l=1u
-xrpcopy rnref rpref vdda vdda sg13_lv_pmos w=1.6u l=1u
+xrpcopy rnref rpref vdda vdda sg13_lv_pmos w={coarse ? 3.2u : 1.6u} l=1u
 xrndio rnref rnref vss vss sg13_lv_nmos w=16u l=16u ng=16
 xrunit1 refa rnref vss vss sg13_lv_nmos w=32u l=16u ng=32
 xrunit2 refb rnref vss vss sg13_lv_nmos w=32u l=16u ng=32
 
 * first-stage loads
-* 7.5 kohm keeps the stage-1 output near 0.6 V at ss_cold for the NMOS second stage
-xload1 vdda s1p vss rppd w=2u l=56u b=0
-xload2 vdda s1n vss rppd w=2u l=56u b=0
+* 7.5 kohm (3.75 kohm coarse) keeps the stage-1 output near 0.6 V at ss_cold
+* for the NMOS second stage
+xload1 vdda s1p vss rppd w=2u l={coarse ? 28u : 56u} b=0
+xload2 vdda s1n vss rppd w=2u l={coarse ? 28u : 56u} b=0
 
 * Second stage, gain about 3.7. Its gates are most of the stage-1 load, and at
 * w=16u l=1u they made the stage-1 time constant about 1.6 ns, so the decision

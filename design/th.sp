@@ -1,9 +1,11 @@
 * Differential bootstrapped track-and-hold
 
-.subckt th vinp vinn holdp holdn p1 cal vdda vss
+.subckt th vinp vinn holdp holdn p1t cal vrcm vdda vss
 * sampling switches, R_on*C_H 22 ps at tt and up to 31 ps at ss_cold
-xbsp vinp gatep p1 vdda vss bootstrap
-xbsn vinn gaten p1 vdda vss bootstrap
+* p1t is p1 held low in calibration, gated in the clock generator so that
+* the sampling edge keeps the timing of p1
+xbsp vinp gatep p1t vdda vss bootstrap
+xbsn vinn gaten p1t vdda vss bootstrap
 xswp vinp gatep holdp vss sg13_lv_nmos w=64u l=0.13u ng=8
 xswn vinn gaten holdn vss sg13_lv_nmos w=64u l=0.13u ng=8
 
@@ -21,12 +23,14 @@ xdmn holdn gatep holdn vss sg13_lv_nmos w=16u l=0.13u ng=2
 xchp holdp vss cap_cmim w=32.7u l=32.7u
 xchn holdn vss cap_cmim w=32.7u l=32.7u
 
-* calibration: tie the hold nodes while p1 is low
-xnorn1 tie p1 vss vss sg13_lv_nmos w=1u l=0.13u
-xnorn2 tie calb vss vss sg13_lv_nmos w=1u l=0.13u
-xnorp1 norm p1 vdda vdda sg13_lv_pmos w=4u l=0.13u
-xnorp2 tie calb norm vdda sg13_lv_pmos w=4u l=0.13u
+* cal buffers
 xcinvn calb cal vss vss sg13_lv_nmos w=1u l=0.13u
 xcinvp calb cal vdda vdda sg13_lv_pmos w=2u l=0.13u
+xtinvn tie calb vss vss sg13_lv_nmos w=2u l=0.13u
+xtinvp tie calb vdda vdda sg13_lv_pmos w=4u l=0.13u  $ 16 um of tie gates
+
+* calibration: both hold nodes on VRCM in every phase
 xtie holdp tie holdn vss sg13_lv_nmos w=8u l=0.13u
+xtiep holdp tie vrcm vss sg13_lv_nmos w=4u l=0.13u  $ 230 ohm at tt, so the tap's 0.8 kohm sets the settling
+xtien holdn tie vrcm vss sg13_lv_nmos w=4u l=0.13u
 .ends th

@@ -2,12 +2,13 @@
 
 * A higher code pulls more current from outb (the sign device's source), which
 * raises the trip point. The fixed unit on outa makes code 32 balanced.
-.subckt trimdac d0 d1 d2 d3 d4 d5 outa outb vbn vdda vss
-* local reference, 0.8 uA into 16 units
+.subckt trimdac d0 d1 d2 d3 d4 d5 outa outb vbn vdda vss params: coarse=0
+* local reference, 0.8 uA into 16 units (1.6 uA coarse)
 xsink pref vbn vss vss sg13_lv_nmos w=1.6u l=2u ng=2
 xpdio pref pref vdda vdda sg13_lv_pmos w=2u l=1u
-xpcopy nref pref vdda vdda sg13_lv_pmos w=1.6u l=1u
-* 50 nA a unit, so a step is 1 mV on the 20 kohm degeneration
+xpcopy nref pref vdda vdda sg13_lv_pmos w={coarse ? 3.2u : 1.6u} l=1u
+* 50 nA a unit, so a step is 1 mV on the 20 kohm degeneration; 100 nA on the
+* coarse slices' 10 kohm
 xndio nref nref vss vss sg13_lv_nmos w=16u l=16u ng=16
 
 * bit complements

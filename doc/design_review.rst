@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more with the same brief after the fixes (cases 1 to 14). The first cut was then read as built, with its netlists, notes, a CI run and hand probes of the whole converter (cases 15 to 23). A separate reading of the revised plan added cases 24 to 26. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending.
+The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more in the same way after the fixes (cases 1 to 14). The first cut was then read as built, with its netlists, notes, a CI run and hand probes of the whole converter (cases 15 to 23). A separate reading of the revised plan added cases 24 to 26, and a reading of the fourth landing, as built with a CI run, cases 27 to 33. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 21
      - The +16 LSB coarse slice tripped about 2 LSB early at tt, and calibration fired the coarse latches at another time than conversion.
      - serious
-     - With CAL high the coarse reset (rstc) covers p1 and p2 and ckc follows p3 instead of p2, so the coarse preamplifiers amplify for the same time from reset to latch in both modes (within 3 ps). The early trip in conversion comes from the previous sample: after a full-scale step of the other sign the stage-1 source of the device turned off lags, and the coarse slices at +-16 LSB trip about 4 LSB early, 1 LSB more than the over-range takes. Source switches closed with the reset removed it but took the trim's effect away; not fixed yet (doc/notes/preamp-source-memory.md).
+     - With CAL high the coarse reset (rstc) covers p1 and p2 and ckc follows p3 instead of p2, so the coarse preamplifiers amplify for the same time from reset to latch in both modes (within 3 ps). The early trip in conversion came from the previous sample (case 27).
      - the adc bench prints the trim codes and coarse_trim_gap_codes; ancsub:spec:staircase_tt
    * - 22
      - After a change of sub-range the fine slices read 3 to 6 codes off, because the reference MUX switched the follower gates through the ladder and the select arrived late.
@@ -142,3 +142,13 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - serious
      - Not yet fixed. One slice_offset seed at ss_cold already shows -3.3 mV at 33 LSB against about -1 mV at 0 LSB, the signature of this case. The terms are to be budgeted as one signal-to-reference gain error and confirmed by a longer recorded seed sweep.
      - gain_mismatch_budget (pending); ancsub:spec:residual_offset at 33 LSB with 8 seeds a corner
+   * - 27
+     - After a full-scale input of the other sign the +-16 LSB coarse slices tripped about 6 LSB early at tt (8 LSB at ss_cold), because the source of the pair device that the step turns off slews on its half tail. Inputs of 9.5 to 12.5 LSB in magnitude then read the wrong sub-range, which gave 4 LSB and 7 missing codes in the typical staircase.
+     - serious
+     - The coarse slices take ``coarse=1``: twice the stage-1 current on half the load and degeneration resistance (the gain and the 1 mV trim step stay), 32 um pairs, l=1u half tails and 100 nA DAC units. The T/H clock p1t is p1's last stage made a NOR with cal, so the track phase starts as early as before (doc/notes/preamp-source-memory.md).
+     - coarse_step bench, own row ``ancsub:spec:coarse_step`` (at most 1.5 LSB at every corner: -1.36, -0.80, +0.80 LSB); ancsub:spec:staircase_tt
+   * - 28
+     - With CAL high the T/H still tracked the input in P1, so the coarse slices, which sit straight on the signal lines, saw the converter's input every period and their trims learned it (coarse trims 7 codes above the fine ones at tt without mismatch).
+     - serious
+     - With CAL high the sampling switches stay open in every phase (p1t held low) and both hold nodes are tied to each other and to VRCM, ladder tap t33 (doc/notes/th-cal-tie.md).
+     - cal_hold bench, own row ``ancsub:spec:cal_hold``; the adc bench at tt with its search input at -0.4 V and at +0.4 V (a recorded pair of runs in doc/notes/th-cal-tie.md); coarse_trim_gap_codes, printed by every adc run

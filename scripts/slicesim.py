@@ -6,8 +6,9 @@ DC sources with alter, which keeps the operating point and the mismatch draw.
 """
 import os
 import re
-import subprocess
 from pathlib import Path
+
+from ngsession import NgspiceSession
 
 LSB = 0.0125
 HOLD = 0.21
@@ -84,7 +85,7 @@ xslice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q latp latn vbn vdda 0 slic
 """
 
 
-class SliceSim:
+class SliceSim(NgspiceSession):
     """One ngspice process holding the slice testbench; one mismatch draw."""
 
     def __init__(self, folder):
@@ -93,31 +94,11 @@ class SliceSim:
         deck = folder / "slice_tb.sp"
         deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                     root=ROOT, vdd_ic=self.vdd))
-        self.log = open(folder / "slice_tb.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        super().__init__(deck, "slice_tb.log")
         self.command(["save v(q)"])
         self.decisions = 0
         self.clocked = False
         self.state = {"x": 0.0, "threshold": 0, "code": 32, "cal": False}
-
-    def command(self, lines):
-        self.process.stdin.write("\n".join(lines) + "\necho @@done\n")
-        self.process.stdin.flush()
-        out = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise RuntimeError("ngspice ended early; see slice_tb.log")
-            self.log.write(line)
-            if line.strip() == "@@done":
-                break
-            out.append(line)
-        text = "".join(out)
-        bad = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
-        if bad and "measure" not in bad[0].lower():
-            raise RuntimeError(f"ngspice: {bad[0].strip()}")
-        return text
 
     def value(self, text, name):
         found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
@@ -182,10 +163,3 @@ class SliceSim:
                              "meas tran qfirst find v(q) at=5.0n", "meas tran qv find v(q) at=10.0n"])
         self.decisions += 2
         return self.value(text, "qfirst") > self.vdd / 2, self.value(text, "qv") > self.vdd / 2
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
-        self.log.close()

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole converter in one transient: trim search, 64-code staircase, VDDA power."""
 
+import argparse
 import os
 import resource
 import subprocess
@@ -70,10 +71,10 @@ def nominal_sample(index):
     return FIRST_EDGE + index * PERIOD + PHASE_DELAY
 
 
-def input_points(codes):
-    """Differential input in volts: full scale negative during the search, then one code centre a period."""
-    points = [(0.0, SEARCH_INPUT)]
-    level = SEARCH_INPUT
+def input_points(codes, search_input=SEARCH_INPUT):
+    """Differential input in volts: search_input during the search, then one code centre a period."""
+    points = [(0.0, search_input)]
+    level = search_input
     for index, code in enumerate(codes):
         start = nominal_sample(FIRST_STAIR_SAMPLE + index - 1) + STEP_AFTER_SAMPLE
         new = staircase.centre(code) * LSB
@@ -222,6 +223,11 @@ def conversions(time, waves, vdd, vddd, codes):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    # The trim must not depend on what the input does while CAL is high; a run
+    # with the other full scale checks that.
+    parser.add_argument("--search-input", type=float, default=SEARCH_INPUT, help="differential input during the search, volts")
+    args = parser.parse_args()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     link_objects(folder)
@@ -231,7 +237,7 @@ def main():
     first = nominal_sample(FIRST_STAIR_SAMPLE)
     last = nominal_sample(FIRST_STAIR_SAMPLE + len(codes) - 1)
     stop = last + 2.6 * PERIOD
-    points = input_points(codes)
+    points = input_points(codes, args.search_input)
     Path(folder, "adc.sp").write_text(deck(env, points, stop, first))
     with open(Path(folder, "adc.log"), "w") as output:
         done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -249,6 +255,7 @@ def main():
     trims_time, trims = read_columns(Path(folder, "trims.txt"), TRIMS)
     found = [sum((trims[f"trim_{name}_{bit}"][-1] > vdd / 2) << bit for bit in range(6)) for name in SLICES]
 
+    print(f"search input {args.search_input:+.3f} V")
     print("trim codes " + " ".join(f"{name}:{code}" for name, code in zip(SLICES, found)))
     print("conversions " + " ".join(f"{x:g}:{code}" for x, code in record))
     print(f"code_error_lsb = {linearity.end_point_error(record):.4f}")

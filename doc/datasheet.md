@@ -8,8 +8,8 @@ A sample period is 5 ns, cut into four phases of about 0.95 ns, with gaps, by th
 
 | Time after the sampling instant | What happens |
 |---|---|
-| before 0 (P1) | The T/H tracks the input. The swap is open and the fine lines are tied together. The coarse preamplifiers are reset. |
-| 0 (P1 falls) | Sampling instant. The coarse preamplifiers start to amplify, and the fine preamplifiers are reset from here (rstf). |
+| before 0 (P1, P1T) | The T/H tracks the input. The swap is open and the fine lines are tied together. The coarse preamplifiers are reset. |
+| 0 (P1T falls) | Sampling instant. The coarse preamplifiers start to amplify, and the fine preamplifiers are reset from here (rstf). |
 | 0.26 ns (P2 rises) | CKD rises and registers the previous sample's thermometer codes. |
 | 0.39 ns | The coarse latches fire (ckc). |
 | about 0.88 ns | The coarse outputs are valid; the reference MUXes switch about 0.4 ns later. |
@@ -21,6 +21,10 @@ A sample period is 5 ns, cut into four phases of about 0.95 ns, with gaps, by th
 The fine latches stay clocked for about 2.35 ns, so their SR latches hold still through the next CKD edge, but CKD registers their decisions about 1.37 ns after ckf at tt. That is the time a fine latch has to resolve, and the fine latches decide on the smallest inputs (code centres lie only 6 mV from their thresholds). A slice held 1 mV from its trip point at ss_cold had not resolved 0.8 ns after its latch clock (slice bench, hand run, doc/notes/adc-fine-timing.md), so the slice benches read their clocked decisions 1.35 ns after the latch clock. The latch's regeneration time constant has not been measured yet, so the rate of undecided outputs is not known.
 
 The rate is set by the chain from the sampling instant to the fine latch: coarse amplification and decision, the swap and the MUX, the settling of the fine lines and references, and the fine amplification. The stage-1 pairs are degenerated, so a fine line that still moves passes its slope into the preamplifier output through the source capacitance. The fine reset therefore lasts until the lines have settled, and the fine preamplifiers amplify for about 0.75 ns, until ckf about 0.2 ns before the next track phase. doc/notes/adc-fine-timing.md, doc/notes/logic-clockgen.md and doc/notes/swap-timing.md give the measured timing.
+
+## The coarse comparators
+
+A coarse slice has about 0.37 ns from the end of its reset to its latch clock, and the staircase and any fast pulse put a full-scale input of the other sign just before a small one. In a degenerated pair the device whose gate falls turns off, and its source then falls only on its half-tail current. With the fine slices' sizes the +16 LSB coarse slice right after -32 LSB tripped at 10.4 LSB at tt, beyond the 3 LSB that the over-range takes. The coarse slices therefore run their first stage at twice the current on half the load and degeneration resistance, with pairs twice as wide and 100 nA trim units. Gain and trim step are those of the fine slices, and the lagging source catches up twice as fast. Right after a full-scale input of the other sign the ±16 LSB slices now trip within 1.36 LSB of their thresholds at tt, 0.80 LSB at ss_cold and ff_hot (coarse_step), inside half the over-range. The converter draws 11.91 mW from VDDA at tt, against 11.32 mW in a CI run of the design with fine-sized coarse slices (adc, schematic).
 
 ## The PMOS source follower
 
@@ -46,20 +50,23 @@ The controller registers C and F on the rising edge of CKD. It removes bubbles b
 
 ## Calibration
 
-With CAL high the T/H keeps sampling and ties its two hold capacitors during hold, only the positive line's straight swap switch conducts, the fine lines stay tied, and every reference MUX puts the VRCM follower on both of its outputs. Every slice then sees zero input. The coarse preamplifiers stay in reset through P1 and P2, until the tied lines have settled, and their latches fire with P3, so they amplify for the same time as in conversion. The mismatch of the two signal followers stays in the coarse trims and becomes one uniform offset of the converter.
+With CAL high the T/H stops sampling (the clock generator holds its clock P1T low) and ties both hold capacitors to VRCM (ladder tap t33) in every phase, so whatever the input does at start-up never reaches a slice, only the positive line's straight swap switch conducts, the fine lines stay tied, and every reference MUX puts the VRCM follower on both of its outputs. Every slice then sees zero input. The coarse preamplifiers stay in reset through P1 and P2, until the tied lines have settled, and their latches fire with P3, so they amplify for the same time as in conversion. The mismatch of the two signal followers stays in the coarse trims and becomes one uniform offset of the converter. Calibration runs at VRCM, while in conversion the T/H pedestal holds the signal 28 mV to 50 mV lower, so the trims carry about 2 mV of a common-mode term at tt that conversion does not see (doc/notes/th-cal-tie.md).
 
 ## Measured so far
 
-All figures are from the schematic. The slice and T/H figures come from `signoff sim signoff/ancsub.toml BENCH` on this repository (8 mismatch samples a corner for slice_offset, 4 for slice_decision). The whole-converter figures at tt come from `signoff sim signoff/ancsub.toml adc --corner tt --samples 0` on this design (trapezoidal steps, as the bench runs); those at ss_cold and ff_hot (mismatch seed 1) come from a CI run of the design before the fine reset and latch moved later, and CI's newest figures stand in its log.
+All figures are from the schematic and from `signoff sim signoff/ancsub.toml BENCH` on this repository (8 mismatch samples a corner for slice_offset and 4 for slice_decision in the CI run of the previous design, whose fine slices are the same; two samples a corner for adc). The adc figures without mismatch at ss_cold come from the same bench run by hand with signoff's header and netlist for that corner.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Staircase code error, missing codes | 4 LSB, 7 | 7.0 LSB, 27 (seed 1, earlier timing) | 1.0 LSB, 6 (seed 1, earlier timing) | adc |
-| VDDA power, ladder current excluded | 11.32 mW | 9.54 mW (seed 1, earlier timing) | 13.67 mW (seed 1, earlier timing) | adc |
-| THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc | -66.2 dBc | -61.9 dBc | th_thd |
-| Follower gain | 0.976 | | 0.975 | th_thd |
+| Staircase code error, missing codes, no mismatch | 0 LSB, 0 | 2 LSB, 6 | stopped at 384.6 ns (time step too small) | adc |
+| Staircase code error, missing codes, two mismatch samples | 0 and 1 LSB, 0 and 1 | 3 and 3 LSB, 10 and 14 | sample 1 stopped (time step too small) | adc |
+| VDDA power, ladder current excluded | 11.91 mW | 9.77 mW | | adc |
+| Coarse trip at ±16 LSB after a full-scale input of the other sign, less the threshold | -1.36 LSB | -0.80 LSB | +0.80 LSB | coarse_step |
+| THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc | -66.1 dBc | -61.9 dBc | th_thd |
+| Follower gain | 0.976 | 0.974 | 0.975 | th_thd |
 | Residual offset after trim, worst over 8 seeds | -3.06 mV | +6.69 mV | +3.44 mV | slice_offset |
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
-| Swap select settled before the switches conduct | 148 ps | 295 ps | 65 ps | swap_timing |
+| Swap select settled before the switches conduct | 143 ps | 295 ps | 68 ps | swap_timing |
+| Hold nodes apart with CAL high, full-scale input of alternating sign | 0.126 mV | 0.140 mV | 0.139 mV | cal_hold |
 
-The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision. The typical staircase does not meet its limits yet: the fine bank reads right, but after a full-scale input of the other sign the coarse slices at ±16 LSB trip about 4 LSB early, 1 LSB more than the over-range takes, because the stage-1 source of the device that the step turns off lags (signoff/pending, coarse_memory; doc/notes/preamp-source-memory.md).
+The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision. The typical conversion meets them. At ss_cold the fine bank over-reads the magnitude by 1 to 2 LSB near 16 and 31 LSB, at ff_hot two of three runs stop with a time step too small, and at tt one mismatch sample reads one code high at 29.5 LSB; these stand in signoff/pending.

@@ -43,6 +43,29 @@ So the switch can leave up to about 1.2 LSB at +-16 LSB that the trim at zero in
 
 With the switches in the coarse slices only, the adc bench at tt (`signoff sim signoff/ancsub.toml adc --corner tt --samples 0`, trapezoidal steps, 3083 s of CPU) read all 64 codes right (code_error_lsb 0, missing_codes 0), but its search set all three coarse trims to 0 (railed_trims 3). While the sources are shorted the trim DAC's current difference flows through the switch; after release it has to build the source separation on the source capacitance, and 0.37 ns before ckc is too short for that, so the trim hardly moves the coarse trip point and the search runs to the end of its range. The conversion came out right only because the over-range took the untrimmed coarse offsets. The same deck with gear stopped at 67.6 ns with a time step too small, when the three coarse latches, alike and at nearly zero input in calibration, fired together. The switches are therefore not in the design.
 
+## Fix: a faster coarse stage 1
+
+A bench of the coarse bank with the converter's own front end and clocks (benches/coarse_step: clock generator, T/H, signal followers, the three coarse slices behind their MUXes and tap followers, swap enable and swap, trim code 32, no mismatch) finds the trip of the +16 LSB slice right after -32 LSB and of the -16 LSB slice right after +32 LSB, to 0.1 LSB. With the real T/H the first-cut sizes tripped at 10.4 LSB at tt, 8.0 LSB at ss_cold and 12.3 LSB at ff_hot, so the lone deck above had understated the memory. The row coarse_step holds the worst of the two at 1.5 LSB, half the over-range.
+
+We tried these in hand copies of that bench (c2 after -32 LSB, and the same input steady, trim code 32, LSB):
+
+| Coarse stage 1 | tt step / steady | ss_cold | ff_hot | trim, 8 codes at tt |
+|---|---|---|---|---|
+| fine sizes (first cut) | 10.4 / 16.7 | 8.0 / 16.0 | 12.3 / 16.8 | +0.66 |
+| twice the current, half the resistors | 14.3 / 16.5 | 11.3 / 15.8 | 14.3 / 18.1 | |
+| the same with 32 um pairs, l=1u tails and 1 um degeneration (built) | 14.6 / 16.5 | 15.2 / 16.0 | 15.3 / 16.6 | +0.56 |
+| the same with 40 um pairs | 14.7 / 16.6 | 16.9 / 16.0 | 15.3 / 16.6 | |
+| fine sizes, each signal source switched to the reference source on its side during the reset | 16.1 / 16.0 | 18.4 / 16.0 | 15.9 / 16.0 | 0 |
+| the same, switches released 0.17 ns before the reset ends | 16.9 / 16.8 | above 20 / 16.3 | 16.2 / 16.5 | +0.09 |
+
+Twice the stage-1 current on half the load and degeneration resistance keeps the gain and, with 100 nA DAC units, the 1 mV trim step, and halves the time the lagging source needs. The wider pair keeps the half tails out of triode at ff_hot, where the narrow pair's steady trip drifted to 18 LSB, and the l=1u tails and the narrower degeneration resistor take capacitance off the source nodes. A 40 um pair loads the signal lines enough that at ss_cold they have not settled when the coarse latch fires. The coarse offset that the l=1u tails add is trimmed, and the over-range takes what is left.
+
+Switching each signal source to the reference source on its side is the better memory fix on paper: near the trip point both sit at the same level, so nothing lags at release and the steady trip lands on 16.0 LSB. But while the switches are closed the comparison is made by two undegenerated pairs whose tails the trim DAC cannot unbalance, and the latch fires too soon after release for the degenerated stage to take over, so the trim has no effect. Released earlier, the switches open while the line is still moving at ss_cold, and the slice then read 0 up to 20 LSB.
+
+The coarse slices now take `coarse=1` (design/preamp.sp, design/trimdac.sp): half tails of 60 uA (w=48u l=1u), 10 kOhm degeneration, 3.75 kOhm loads, pairs of w=32u l=1u and 100 nA DAC units. coarse_step gives -1.36 LSB at tt, -0.80 LSB at ss_cold and +0.80 LSB at ff_hot (`signoff sim signoff/ancsub.toml coarse_step`, schematic). The VDDA power of the adc bench at tt rose from 11.32 mW to 11.91 mW (limit 12 mW).
+
+The T/H clock matters here as well. Gating the bootstraps' clock with cal through a pass gate in the T/H delayed the start of tracking and cost 0.37 LSB at tt, and a copy of p1's NAND with cal as a fourth input loaded the slow bbd node and moved p1 55 ps later (0.47 LSB). The T/H now takes p1t, p1's last stage made a NOR with cal, whose edges reach the switch gates within 15 ps of the old ones (doc/notes/th-cal-tie.md).
+
 ## What is left
 
-The coarse memory stands: about 4 LSB at the +-16 LSB slices after a full-scale step of the other sign, 1 LSB more than the over-range takes (signoff/pending, staircase_tt). Ways that keep the trim acting are a larger half-tail current or a smaller source capacitance in the coarse slices only (a faster source slew), a later coarse latch, which the fine path can afford only by about 0.2 ns, or a trim injected where a source switch does not short it.
+At ss_cold the signal lines settle only about 0.25 ns before ckc, so what memory is left there is the line's own lag, and it grows with any load added to the lines. The margin at tt is about 0.14 LSB on a 0.1 LSB search.
