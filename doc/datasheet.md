@@ -54,13 +54,13 @@ With CAL high the T/H stops sampling (the clock generator holds its clock P1T lo
 
 ## Measured so far
 
-All figures are from the schematic and from `signoff sim signoff/ancsub.toml BENCH` on this repository (8 mismatch samples a corner for slice_offset and 4 for slice_decision in the CI run of the previous design, whose fine slices are the same; two samples a corner for adc). The adc figures without mismatch at ss_cold come from the same bench run by hand with signoff's header and netlist for that corner.
+All figures are from the schematic and from `signoff sim signoff/ancsub.toml BENCH` on this repository and from the CI run of the same commit (8 mismatch samples a corner for slice_offset, 4 for slice_decision and 2 for adc). The adc figures without mismatch at ss_cold come from the same bench run by hand with signoff's header and netlist for that corner.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | Staircase code error, missing codes, no mismatch | 0 LSB, 0 | 2 LSB, 6 | stopped at 384.6 ns (time step too small) | adc |
-| Staircase code error, missing codes, two mismatch samples | 0 and 1 LSB, 0 and 1 | 3 and 3 LSB, 10 and 14 | sample 1 stopped (time step too small) | adc |
-| VDDA power, ladder current excluded | 11.91 mW | 9.77 mW | | adc |
+| Staircase code error, missing codes, two mismatch samples | 0 and 1 LSB, 0 and 1 | 3 and 3 LSB, 10 and 14 | 2 LSB, 11 (sample 2); sample 1 stopped (time step too small) | adc |
+| VDDA power, ladder current excluded | 11.91 mW | 9.77 mW | 14.10 mW (sample 2) | adc |
 | Coarse trip at ±16 LSB after a full-scale input of the other sign, less the threshold | -1.36 LSB | -0.80 LSB | +0.80 LSB | coarse_step |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc | -66.1 dBc | -61.9 dBc | th_thd |
 | Follower gain | 0.976 | 0.974 | 0.975 | th_thd |
