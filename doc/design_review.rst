@@ -152,3 +152,28 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - serious
      - With CAL high the sampling switches stay open in every phase (p1t held low) and both hold nodes are tied to each other and to VRCM, ladder tap t33 (doc/notes/th-cal-tie.md).
      - cal_hold bench, own row ``ancsub:spec:cal_hold``; the adc bench at tt with its search input at -0.4 V and at +0.4 V (a recorded pair of runs in doc/notes/th-cal-tie.md); coarse_trim_gap_codes, printed by every adc run
+   * - 29
+     - The next track phase can reach the fine latches before they have decided: ckf rises 0.15 ns to 0.34 ns before P1, and the swap opens and the fine lines are equalized a few gate delays after P1, while at ss_cold a 1 mV input has not resolved 0.8 ns after the latch clock. The slice benches hold their input steady, so they cannot show it.
+     - serious
+     - Not yet fixed: keep the fine lines and references steady until the fine latches have resolved a small input at ss_cold, or fire the fine latch earlier.
+     - fine_latch_window (pending): a decision bench with the next sample's full-scale input applied at P1 after the fine latch clock, at every corner
+   * - 30
+     - CKD comes 15 ps to 49 ps before P2 and ckc rises with P2, so at ff_hot the controller's C inputs hold for only about 0.15 ns to 0.2 ns after CKD, against the 0.3 ns the flow is to be given. The d_cosim registers have no hold time, so the adc bench cannot fail on it.
+     - serious
+     - Not yet fixed: register C where it is held (an earlier edge, or latches that close on the fine latch clock), with at least 0.3 ns of hold at ff_hot as input delays in the flow.
+     - ckd_hold (pending): a clock bench printing the least time from CKD to a controller input change; ancsub:spec:flow_hold_slack
+   * - 31
+     - The trim DACs' references (nref, rnref, about 1300 um2 of gate on 0.8 uA diodes) need several microseconds from power-up, about as long as the whole calibration, so trims found on a low unit current err in proportion to their distance from code 32.
+     - serious
+     - Not yet fixed: a faster start of the DAC references, or a wait before the search that the datasheet states and the controller's bench counts.
+     - dac_reference_start (pending): the startup bench extended to vbn, nref and rnref; ancsub:spec:cal_cycles
+   * - 32
+     - The T/H pedestal holds the signal lines 28 mV to 50 mV below the reference followers, so the signal pair works at another common mode than the reference pair, a trip shift at the top threshold that a trim at zero cannot see. Since calibration now runs at VRCM, the trims also carry about 2 mV of it that conversion does not see (case 28).
+     - serious
+     - Not yet fixed: match the two common modes (shift the ladder by the pedestal, or reduce the pedestal), or give the half tails a lower saturation voltage.
+     - pedestal_common_mode (pending); op_top at ss_cold and ff_hot; ancsub:spec:residual_offset at 33 LSB
+   * - 33
+     - adc runs stop with a time step of 1.25e-22 s, a collapse at one event rather than a tolerance limit: ff_hot sample 1 at 334.6 ns in the CI run of the coarse slices (ss_cold sample 1 at 160.17 ns and ff_hot sample 2 at 419.6 ns before), and the ff_hot run without mismatch at 384.6 ns.
+     - serious
+     - Not yet fixed: save the nodes around each stopping time and remove the cause, so that every adc run gives a value at every corner and seed.
+     - adc_step_collapse (pending); ancsub:spec:staircase and ancsub:spec:missing_codes give a value in all six mismatch runs

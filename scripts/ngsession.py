@@ -4,6 +4,17 @@ import subprocess
 from pathlib import Path
 
 
+def ngspice_error(text):
+    """The first line of ngspice output that reports a failed run, or None.
+
+    A failed measure is left to the caller, which knows what it asked for.
+    """
+    for match in re.finditer(r"(?im)^.*(error|timestep too small|aborted).*$", text):
+        if "measure" not in match[0].lower():
+            return match[0].strip()
+    return None
+
+
 class NgspiceSession:
     """ngspice -p on one deck; every command batch returns what ngspice printed."""
 
@@ -27,10 +38,9 @@ class NgspiceSession:
                 break
             out.append(line)
         text = "".join(out)
-        # a failed measure is reported by the caller, which knows what it asked for
-        bad = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
-        if bad and "measure" not in bad[0].lower():
-            raise RuntimeError(f"ngspice: {bad[0].strip()}")
+        bad = ngspice_error(text)
+        if bad:
+            raise RuntimeError(f"ngspice: {bad}")
         return text
 
     def close(self):

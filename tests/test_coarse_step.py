@@ -22,8 +22,6 @@ def test_decision_against_half_the_supply():
 def test_decision_missing_or_failed_run_fails():
     with pytest.raises(RuntimeError, match="no decision"):
         coarse.decision("c0v = 1.2\n", "c2", 1.2)
-    with pytest.raises(RuntimeError, match="too small"):
-        coarse.decision("doAnalyses: TRAN:  Timestep too small\nc2v = 1.2\n", "c2", 1.2)
     with pytest.raises(ValueError):
         coarse.decision("c2v = garbled\n", "c2", 1.2)
 

@@ -109,9 +109,6 @@ DECIDE = [
 
 def decision(text, slice_name, vdd):
     """The latched output of slice_name as printed by the DECIDE lines, True when high."""
-    bad = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
-    if bad:
-        raise RuntimeError(f"ngspice: {bad[0].strip()}")
     found = re.findall(rf"(?m)^{slice_name}v\s*=\s*(\S+)", text)
     if not found:
         raise RuntimeError(f"ngspice gave no decision of {slice_name}; see coarse_step.log")

@@ -42,7 +42,7 @@ Every figure below is from the schematic (no layout exists yet) and from `signof
 
 At ss_cold and at ff_hot two of the 8 slice_offset runs each miss the residual limit (+6.69 mV and +3.56 mV at ss_cold, +3.44 mV and -3.19 mV at ff_hot), and stand in signoff/pending. doc/notes/adc-fine-timing.md describes the hand runs of the whole converter that led to the fine timing, doc/notes/preamp-source-memory.md the coarse slices, and doc/notes/th-cal-tie.md the calibration at VRCM.
 
-The CPU time of one adc run at tt was 541 s on this 8-core machine with three other adc runs beside it (327 s in a later run beside two, 527 s inside CI), against the plan's 15 minutes; the same bench took 2793 s on a loaded machine before. CI runs seven of them (tt, and two mismatch samples at each corner) side by side. A whole `.ci/run` on a clean clone of the commit that brought the coarse slices and the calibration at VRCM, with an empty HOME, took 15.7 minutes of wall time on this 8-core machine (118 minutes of CPU, the seven adc runs 527 s to 737 s each) and ended in SIGNOFF OPEN, with staircase_tt, missing_codes_tt and analog_power met; on a 2-core machine it would take about an hour. ff_hot sample 1 stopped with a time step too small at 334.6 ns and stands in signoff/pending.
+The CPU time of one adc run at tt was 541 s on this 8-core machine with three other adc runs beside it (327 s in a later run beside two, 527 s inside CI), against the plan's 15 minutes; the same bench took 2793 s on a loaded machine before. CI runs seven of them (tt, and two mismatch samples at each corner) side by side. A whole `.ci/run` on a clean clone of the commit that brought the coarse slices and the calibration at VRCM, with an empty HOME, took 15.7 minutes of wall time on this 8-core machine (118 minutes of CPU, the seven adc runs 527 s to 737 s each) and ended in SIGNOFF OPEN, with staircase_tt, missing_codes_tt and analog_power met; a 2-core machine of the same speed would need about an hour (an estimate from the CPU minutes). ff_hot sample 1 stopped with a time step too small at 334.6 ns and stands in signoff/pending.
 
 ## Running it
 

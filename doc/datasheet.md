@@ -24,7 +24,7 @@ The rate is set by the chain from the sampling instant to the fine latch: coarse
 
 ## The coarse comparators
 
-A coarse slice has about 0.37 ns from the end of its reset to its latch clock, and the staircase and any fast pulse put a full-scale input of the other sign just before a small one. In a degenerated pair the device whose gate falls turns off, and its source then falls only on its half-tail current. With the fine slices' sizes the +16 LSB coarse slice right after -32 LSB tripped at 10.4 LSB at tt, beyond the 3 LSB that the over-range takes. The coarse slices therefore run their first stage at twice the current on half the load and degeneration resistance, with pairs twice as wide and 100 nA trim units. Gain and trim step are those of the fine slices, and the lagging source catches up twice as fast. Right after a full-scale input of the other sign the ±16 LSB slices now trip within 1.36 LSB of their thresholds at tt, 0.80 LSB at ss_cold and ff_hot (coarse_step), inside half the over-range. The converter draws 11.91 mW from VDDA at tt, against 11.32 mW in a CI run of the design with fine-sized coarse slices (adc, schematic).
+A coarse slice has about 0.37 ns from the end of its reset to its latch clock, and the staircase and any fast pulse put a full-scale input of the other sign just before a small one. In a degenerated pair the device whose gate falls turns off, and its source then falls only on its half-tail current. With the fine slices' sizes the +16 LSB coarse slice right after -32 LSB tripped at 10.4 LSB at tt, beyond the 3 LSB that the over-range takes. The coarse slices therefore run their first stage at twice the current on half the load and degeneration resistance, with pairs twice as wide and 100 nA trim units. Gain and trim step are those of the fine slices, and the lagging source catches up twice as fast. Right after a full-scale input of the other sign the ±16 LSB slices now trip within 1.36 LSB of their thresholds at tt, 0.80 LSB at ss_cold and ff_hot (coarse_step, schematic), inside half the over-range. The converter draws 11.91 mW from VDDA at tt, against 11.32 mW in a CI run of the design with fine-sized coarse slices (adc, schematic).
 
 ## The PMOS source follower
 

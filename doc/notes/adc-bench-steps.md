@@ -10,6 +10,8 @@ A gear hand run of a trial design (source switches in the coarse slices, not ado
 
 Not found yet. No waveforms around the two stops were saved; the next step is a hand run of each failing deck to its stopping time with the latch and clock nodes saved.
 
+With the coarse slices at twice the stage-1 current (doc/notes/preamp-source-memory.md) both ss_cold runs finish, and the stops moved to ff_hot: sample 1 at 334.6 ns in the CI run of that commit and the run without mismatch at 384.6 ns (`python3 benches/adc/run.py` by hand with signoff's ff_hot header and netlist), each with a time step of 1.25e-22 s. Sample 2 finished. So the stop moves with the netlist and the mismatch draw, as a collapse at one event would.
+
 ## Fix
 
 None yet. The two rows that these runs feed, staircase and missing_codes, stand in signoff/pending with the stops named. Candidates are trapezoidal damping or gear with the looser step control that the bench already uses for its tolerance.
