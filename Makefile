@@ -27,7 +27,20 @@ test: all
 	status=0; signoff run signoff/ancsub.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# Each block's shortest bench once at the corner crossings, outside CI. The
+# slice benches run two mismatch samples a crossing in place of their rows'
+# eight and four, and the rest run without mismatch.
+CROSSING_BENCHES = th_thd cal_hold front_gain front_settle swap_timing startup op_top ref_settle coarse_step
+CROSSING_SLICES = slice_offset slice_decision
+
+crossings:
+	signoff validate crossings/crossings.toml
+	status=0; \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/crossings/blocks || status=$$?; \
+	signoff sim crossings/crossings.toml $(CROSSING_SLICES) --samples 2 -j 3 --out build/crossings/slices || status=$$?; \
+	exit $$status
+
 clean:
 	rm -rf build/*.vvp
 
-.PHONY: all build setup test clean
+.PHONY: all build setup test crossings clean

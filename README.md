@@ -58,6 +58,8 @@ The project needs `signoff`, the project's sign-off command, on the PATH, togeth
 
 While working, one bench at one corner runs with `signoff sim signoff/ancsub.toml BENCH --corner tt --samples 0`.
 
+`make crossings` runs each block's shortest bench at the corner crossings that the specification's ranges allow (crossings/crossings.toml, outside CI). Its figures and misses are in doc/notes/corner-crossings.md.
+
 ## Repository
 
 | Folder | Contents |
@@ -68,4 +70,5 @@ While working, one bench at one corner runs with `signoff sim signoff/ancsub.tom
 | scripts/ | measurement code: end-point fit and missing codes, THD, slice trip points, staircase pairing, the device table |
 | tests/ | pytest tests of the measurement code and the logic; inputs in tests/cases/ |
 | signoff/ | signoff configuration, the locked limits and the open items |
+| crossings/ | signoff configuration of the corner crossings, outside CI |
 | doc/ | datasheet, block pins, design review, design notes |
