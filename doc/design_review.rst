@@ -155,8 +155,8 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 29
      - The next track phase can reach the fine latches before they have decided: ckf rises 0.15 ns to 0.34 ns before P1, and the swap opens and the fine lines are equalized a few gate delays after P1, while at ss_cold a 1 mV input has not resolved 0.8 ns after the latch clock. The slice benches hold their input steady, so they cannot show it.
      - serious
-     - Not yet fixed: keep the fine lines and references steady until the fine latches have resolved a small input at ss_cold, or fire the fine latch earlier.
-     - fine_latch_window (pending): a decision bench with the next sample's full-scale input applied at P1 after the fine latch clock, at every corner
+     - No circuit change. The fine lines start to move 0.21 ns to 0.46 ns after ckf, through the swap that is still closed as the T/H tracks, and the equalizer 0.51 ns to 1.12 ns after it. The move reaches the latch inputs only through both preamplifier stages, when the StrongARM is already regenerating, so a 1 mV input is decided right at every corner, and at ss_cold still with ckf 0.39 ns later than now (doc/notes/fine-latch-window.md).
+     - fine_window bench, own row ``ancsub:spec:fine_window`` (0 wrong decisions at tt, ss_cold and ff_hot)
    * - 30
      - CKD comes 15 ps to 49 ps before P2 and ckc rises with P2, so at ff_hot the controller's C inputs hold for only about 0.15 ns to 0.2 ns after CKD, against the 0.3 ns the flow is to be given. The d_cosim registers have no hold time, so the adc bench cannot fail on it.
      - serious

@@ -36,6 +36,7 @@ Every figure below is from the schematic (no layout exists yet) and from `signof
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc (-66.1 at ss_cold, -61.9 at ff_hot) | -50 dBc | th_thd | schematic |
 | Follower gain | 0.976 | | th_thd | schematic |
 | T/H differential gain error | 0.07% | | front_gain | schematic |
+| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 (0 ss_cold, 0 ff_hot) | 0 (own row) | fine_window | schematic |
 | Swap select settled before the switches conduct | 143 ps (295 ps ss_cold, 68 ps ff_hot) | > 0 (own row) | swap_timing | schematic |
 | Hold nodes settled after power-up | 0.65 periods | 4 periods (own row) | startup | schematic |
 | Hold nodes apart with CAL high, full-scale input of alternating sign | 0.126 mV (0.140 mV ss_cold, 0.139 mV ff_hot) | 0.25 mV (own row) | cal_hold | schematic |

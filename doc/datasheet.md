@@ -66,6 +66,7 @@ All figures are from the schematic and from `signoff sim signoff/ancsub.toml BEN
 | Follower gain | 0.976 | 0.974 | 0.975 | th_thd |
 | Residual offset after trim, worst over 8 seeds | -3.06 mV | +6.69 mV | +3.44 mV | slice_offset |
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
+| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 | 0 | fine_window |
 | Swap select settled before the switches conduct | 143 ps | 295 ps | 68 ps | swap_timing |
 | Hold nodes apart with CAL high, full-scale input of alternating sign | 0.126 mV | 0.140 mV | 0.139 mV | cal_hold |
 
