@@ -19,7 +19,13 @@ build/adc_logic.vvp: benches/adc_logic.sv benches/trim_search.sv rtl/encoder_cos
 	$(IVERILOG) -s adc_logic -o $@ $^
 
 setup:
-	python3 -m pip install --quiet --no-cache-dir numpy pytest
+	python3 -m pip install --quiet --no-cache-dir numpy pytest matplotlib
+
+# The typical staircase: one adc run at tt, its codes and the transfer curve
+staircase: all
+	signoff sim signoff/ancsub.toml adc --corner tt --samples 0 --out build/staircase
+	python3 scripts/transfer_plot.py build/staircase/spec/adc/tt/staircase.txt --png build/staircase/transfer.png \
+		--title "Ancsub staircase at tt, schematic, trims found in the same transient"
 
 # pytest, then signoff whole, then the open items; signoff's verdict sets the exit code
 test: all
@@ -43,4 +49,4 @@ crossings:
 clean:
 	rm -rf build/*.vvp
 
-.PHONY: all build setup test crossings clean
+.PHONY: all build setup staircase test crossings clean

@@ -44,7 +44,7 @@ vsign sign 0 pwl(0 {vdd}
 xth vinp vinn holdp holdn p1 cal vrcm vdda 0 th
 xfp holdp outp vbp vdda 0 follower m=16
 xfn holdn outn vbp vdda 0 follower m=16
-xswap outp outn finep finen sign swen cal vdda 0 swap
+xswap outp outn finep finen sign swen p1 cal vdda 0 swap
 
 * estimates: 3 coarse slices and wire on each follower output, 20 fine slices on each fine line
 xcop outp 0 cparasitic c=95f

@@ -65,7 +65,7 @@ xc2 linep linen rc2p rc2n rstc ckc tlo tlo tlo tlo tlo thi c2 c2p c2n vbn vdda 0
 
 * swap enable and swap
 xswe c0p c0n c1p c1n c2p c2n p1 cal swen vdda 0 swenable
-xswap linep linen finep finen c1 swen cal vdda 0 swap
+xswap linep linen finep finen c1 swen p1 cal vdda 0 swap
 
 * the MUX select driver loads c0 and c2 as in the converter
 xselect c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive

@@ -39,7 +39,7 @@ xselcoarse vdda vss cal csel0 csel0b csel1 csel1b cselc cselcb vdda vss muxdrive
 xth vinp vinn holdp holdn p1t cal t33 vdda vss th
 xfollowp holdp linep vbp vdda vss follower m=16
 xfollown holdn linen vbp vdda vss follower m=16
-xswap linep linen finep finen c1 swen cal vdda vss swap
+xswap linep linen finep finen c1 swen p1 cal vdda vss swap
 
 * ladder, t0 = vrefn, t33 = VRCM, t66 = vrefp
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20

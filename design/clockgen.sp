@@ -51,13 +51,16 @@ xmp40 bbd_i0 bb vddd vddd sg13_lv_pmos w=0.6u l=0.3u
 xmn41 bbd bbd_i0 vss vss sg13_lv_nmos w=0.3u l=0.3u
 xmp42 bbd bbd_i0 vddd vddd sg13_lv_pmos w=0.6u l=0.3u
 
-* p1, state 00
-xmn43 p1_n ab p1_n_s0 vss sg13_lv_nmos w=1.5u l=0.13u  $ falls on the prompt input, rises on the delayed one
-xmn44 p1_n_s0 bb p1_n_s1 vss sg13_lv_nmos w=1.5u l=0.13u
-xmn45 p1_n_s1 bbd vss vss sg13_lv_nmos w=1.5u l=0.13u
+* p1, state 00, without a gap after p4
+* p4 drives nothing outside this block, so p1 rises on bb and not on bbd.
+* The gap (0.27 ns at ss_cold) goes to tracking, because at ss_cold the rising
+* signal line still slewed after the sampling instant and pulled the floating
+* hold node through the follower's gate-source capacitance (1.7 LSB after a
+* full-scale step, doc/notes/th-acquisition.md).
+xmn43 p1_n ab p1_n_s0 vss sg13_lv_nmos w=1.5u l=0.13u  $ falls on the prompt input
+xmn44 p1_n_s0 bb vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmp46 p1_n ab vddd vddd sg13_lv_pmos w=1u l=0.13u
 xmp47 p1_n bb vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmp48 p1_n bbd vddd vddd sg13_lv_pmos w=1u l=0.13u
 xmn49 p1_b0 p1_n vss vss sg13_lv_nmos w=1.2u l=0.13u
 xmp50 p1_b0 p1_n vddd vddd sg13_lv_pmos w=2.4u l=0.13u
 xmn51 p1_b1 p1_b0 vss vss sg13_lv_nmos w=4u l=0.13u

@@ -1,6 +1,6 @@
 * Sign swap onto the fine lines, break-before-make, with equalizer
 
-.subckt swap inp inn finep finen sign swen cal vdda vss
+.subckt swap inp inn finep finen sign swen p1 cal vdda vss
 * swen delayed by four inverters, which holds the equalizer off after swen falls
 xd1n d1 swen vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd1p d1 swen vdda vdda sg13_lv_pmos w=1u l=0.13u
@@ -57,11 +57,16 @@ xx2n ckx selxb vss vss sg13_lv_nmos w=2u l=0.13u
 xx1p ckx closeb x1 vdda sg13_lv_pmos w=16u l=0.13u ng=2
 xx2p x1 selxb vdda vdda sg13_lv_pmos w=16u l=0.13u ng=2
 
-* equalize: opens with swen, closes after swend, always on in calibration
+* Equalize: opens with swen, closes after swend and after p1, always on in
+* calibration. The fine latches are still resolving when the next p1 opens
+* the swap, so the fine lines are left floating at their values until the
+* sampling instant and only then tied.
 xq1n eqb swen vss vss sg13_lv_nmos w=1u l=0.13u
 xq2n eqb swend vss vss sg13_lv_nmos w=1u l=0.13u
-xq1p eqb swen q1 vdda sg13_lv_pmos w=2u l=0.13u
-xq2p q1 swend vdda vdda sg13_lv_pmos w=2u l=0.13u
+xq0n eqb p1 vss vss sg13_lv_nmos w=1u l=0.13u
+xq1p eqb swen q1 vdda sg13_lv_pmos w=3u l=0.13u
+xq2p q1 swend q0 vdda sg13_lv_pmos w=3u l=0.13u
+xq0p q0 p1 vdda vdda sg13_lv_pmos w=3u l=0.13u
 xq3n eqnb eqb vss vss sg13_lv_nmos w=1u l=0.13u
 xq4n eqnb cal vss vss sg13_lv_nmos w=1u l=0.13u
 xq3p eqnb eqb q3 vdda sg13_lv_pmos w=4u l=0.13u

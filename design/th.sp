@@ -23,6 +23,20 @@ xdmn holdn gatep holdn vss sg13_lv_nmos w=16u l=0.13u ng=2
 xchp holdp vss cap_cmim w=32.7u l=32.7u
 xchn holdn vss cap_cmim w=32.7u l=32.7u
 
+* Pedestal compensation. The switches' turn-off lowers both hold nodes by
+* 31 mV to 54 mV (ss_cold to ff_hot), which put the signal pairs at another
+* common mode than the reference pairs and than in calibration. A delayed
+* inverse of p1t kicks both hold nodes back up through 66 fF once the switches
+* are off, which leaves -1 mV, +4 mV and -9 mV at tt, ss_cold and ff_hot.
+xk1n k1 p1t vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk1p k1 p1t vdda vdda sg13_lv_pmos w=1u l=0.13u
+xk2n k2 k1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk2p k2 k1 vdda vdda sg13_lv_pmos w=1u l=0.13u
+xk3n kick k2 vss vss sg13_lv_nmos w=1u l=0.13u
+xk3p kick k2 vdda vdda sg13_lv_pmos w=2u l=0.13u
+xckp holdp kick cap_cmim w=6.6u l=6.6u
+xckn holdn kick cap_cmim w=6.6u l=6.6u
+
 * cal buffers
 xcinvn calb cal vss vss sg13_lv_nmos w=1u l=0.13u
 xcinvp calb cal vdda vdda sg13_lv_pmos w=2u l=0.13u

@@ -170,10 +170,10 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 32
      - The T/H pedestal holds the signal lines 28 mV to 50 mV below the reference followers, so the signal pair works at another common mode than the reference pair, a trip shift at the top threshold that a trim at zero cannot see. Since calibration now runs at VRCM, the trims also carry about 2 mV of it that conversion does not see (case 28).
      - serious
-     - Not yet fixed: match the two common modes (shift the ladder by the pedestal, or reduce the pedestal), or give the half tails a lower saturation voltage.
-     - pedestal_common_mode (pending); op_top at ss_cold and ff_hot; ancsub:spec:residual_offset at 33 LSB
+     - The T/H kicks both hold nodes back up once its switches are off, through 66 fF from a delayed inverse of p1t (design/th.sp). The pedestal went from -43 mV, -32 mV and -54 mV to -1 mV, +4 mV and -9 mV at tt, ss_cold and ff_hot (th_acquisition bench, schematic), so conversion runs within 9 mV of the calibration common mode and of the reference pairs.
+     - th_acquisition bench, own row ``ancsub:spec:th_acquisition``; the adc bench prints coarse_trim_gap_codes; ancsub:spec:residual_offset at 33 LSB
    * - 33
      - adc runs stop with a time step of 1.25e-22 s, a collapse at one event rather than a tolerance limit: ff_hot sample 1 at 334.6 ns in the CI run of the coarse slices (ss_cold sample 1 at 160.17 ns and ff_hot sample 2 at 419.6 ns before), and the ff_hot run without mismatch at 384.6 ns.
      - serious
-     - Not yet fixed: save the nodes around each stopping time and remove the cause, so that every adc run gives a value at every corner and seed.
-     - adc_step_collapse (pending); ancsub:spec:staircase and ancsub:spec:missing_codes give a value in all six mismatch runs
+     - The nodes saved up to the stops put them on latch clock edges: at ff_hot on ckf as the 20 fine latches fired, and, once the bench ran gear, at tt on ckc as the three coarse latches fired on a nulled input in calibration. No node was out of range and no controller input near its threshold. More Newton iterations did not move the ff_hot stop, and trapezoidal damping only moved it. The bench now runs gear with reltol=1e-4, the tolerance of every other bench, in place of trapezoidal steps with 1e-3 (doc/notes/adc-bench-steps.md). Trapezoidal steps had also read codes that gear did not (ff_hot sample 2: 2 LSB and 11 missing codes against 1 LSB and 1).
+     - ancsub:spec:staircase and ancsub:spec:missing_codes give a value in all six mismatch runs

@@ -45,17 +45,19 @@ At ss_cold and at ff_hot two of the 8 slice_offset runs each miss the residual l
 
 The CPU time of one adc run at tt was 541 s on this 8-core machine with three other adc runs beside it (327 s in a later run beside two, 527 s inside CI), against the plan's 15 minutes; the same bench took 2793 s on a loaded machine before. CI runs seven of them (tt, and two mismatch samples at each corner) side by side. A whole `.ci/run` on a clean clone of the commit that brought the coarse slices and the calibration at VRCM, with an empty HOME, took 15.7 minutes of wall time on this 8-core machine (118 minutes of CPU, the seven adc runs 527 s to 737 s each) and ended in SIGNOFF OPEN, with staircase_tt, missing_codes_tt and analog_power met; a 2-core machine of the same speed would need about an hour (an estimate from the CPU minutes). ff_hot sample 1 stopped with a time step too small at 334.6 ns and stands in signoff/pending.
 
+The adc bench finds every trim in the converter's own transient, with a search in a d_cosim block, and does not take them from the slice benches. The kit draws mismatch per device instance in the order of the flattened netlist, so a slice simulated alone draws other values than the same slice inside the converter at the same seed, and a trim code found in one deck does not hold in the other.
+
 ## Running it
 
-Set-up and the main job (installs the Python packages and builds the d_cosim objects from the SystemVerilog):
+Set-up and the main job, the typical staircase (installs the Python packages, builds the d_cosim objects from the SystemVerilog, runs the whole converter once at tt with its trim search, prints the 64 codes and writes the transfer curve to build/staircase/transfer.png; about 10 minutes of one core):
 
-    make setup build
+    make setup staircase
 
 Tests (pytest, then `signoff run signoff/ancsub.toml` whole, then the list of open items):
 
     make test
 
-The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45 (with OSDI and ivlng), Icarus Verilog 13 and the IHP SG13G2 kit under PDK_ROOT. The last line that signoff prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of open items, signoff/pending, which `make test` prints after the run. `.ci/run` installs what it needs and calls the two commands above.
+The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45 (with OSDI and ivlng), Icarus Verilog 13 and the IHP SG13G2 kit under PDK_ROOT. The last line that signoff prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of open items, signoff/pending, which `make test` prints after the run. `.ci/run` installs what it needs, builds with `make setup build` and calls `make test`.
 
 While working, one bench at one corner runs with `signoff sim signoff/ancsub.toml BENCH --corner tt --samples 0`.
 

@@ -8,7 +8,7 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 | bootstrap | in gate ck vdda vss | gate follows in + VDDA while ck is high and is pulled to vss while ck is low |
 | th | vinp vinn holdp holdn p1t cal vrcm vdda vss | tracks while p1t is high and holds from its falling edge. With cal high the sampling switches stay open and holdp, holdn and vrcm are tied in every phase. vrcm is ladder tap t33 (VRCM) |
 | follower | in out vbp vdda vss, params: m | PMOS source follower with its body on its source; m=16 for the signal lines (about 590 µA at tt), m=1 for a tap follower (about 37 µA) |
-| swap | inp inn finep finen sign swen cal vdda vss | swen low: all four switches open, finep and finen tied. swen high and sign high: straight; sign low: crossed. cal high: only inp to finep conducts and the fine lines stay tied |
+| swap | inp inn finep finen sign swen p1 cal vdda vss | swen low: all four switches open, and finep and finen tied once p1 is low. swen high and sign high: straight; sign low: crossed. cal high: only inp to finep conducts and the fine lines stay tied |
 | ladder | vrefp vrefn t1 … t65 vss | 66 rppd segments of 6.25 mV; t0 = vrefn, t33 = VRCM, t66 = vrefp |
 | muxdrive | c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda vss | shared select driver: selc = cal, sel1 = b and not cal, sel0 = not b and not cal, with b = c2 or not c0, and each selXb the complement of selX with its edges aligned. Not break-before-make, because the MUXes switch tap follower outputs. The coarse MUXes have their own driver with c0 tied high and c2 low |
 | refmux | tap0p tap0n tap1p tap1n vrcm sel0 sel0b sel1 sel1b selc selcb refp refn vdda vss | transmission gates from tap follower outputs straight onto the slice's stage-1 reference gates: the tap0 pair, the tap1 pair or vrcm on both outputs. Each PMOS has its own well, tied to its tap. Four 3.4 fF MIM capacitors couple the select edges into refp and refn in the direction of the step |

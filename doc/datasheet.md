@@ -22,6 +22,23 @@ The fine latches stay clocked for about 2.35 ns, so their SR latches hold still 
 
 The rate is set by the chain from the sampling instant to the fine latch: coarse amplification and decision, the swap and the MUX, the settling of the fine lines and references, and the fine amplification. The stage-1 pairs are degenerated, so a fine line that still moves passes its slope into the preamplifier output through the source capacitance. The fine reset therefore lasts until the lines have settled, and the fine preamplifiers amplify for about 0.75 ns, until ckf about 0.2 ns before the next track phase. doc/notes/adc-fine-timing.md, doc/notes/logic-clockgen.md and doc/notes/swap-timing.md give the measured timing.
 
+### Timing budget at ss_cold
+
+The slowest corner sets the rate. The table gives the latest time over the 64 staircase samples at which each step of the chain is done at ss_cold (a hand run of the adc bench's deck without mismatch, internal nodes saved, schematic, with p1 without the gap after p4 and before the T/H pedestal compensation, which does not move the edges). Settling is counted to within 1 mV of the value at the fine latch clock.
+
+| Step | Done at (after the sampling instant) |
+|---|---|
+| Coarse latch clock ckc | 0.53 ns |
+| swen closes the swap | 1.97 ns |
+| Reference MUX select changes | 2.36 ns |
+| Fine lines settled | 3.55 ns |
+| References of f2 and f18 settled | 3.56 ns |
+| Fine reset ends | 3.19 ns |
+| Fine latch clock ckf | 3.88 ns |
+| Controller register edge (second CKD) | 5.25 ns |
+
+The budget is not met at ss_cold. The fine lines and the references should settle before the fine reset ends, with 20 % of the time from the sampling instant to spare (by 2.55 ns), and they settle 0.36 ns after it. After a change of sub-range the references take 1.2 ns from the select edge. Each tap follower then recharges, on its own 30 µA, the reference gates that its MUX switch now connects, which is the likely cause (not yet confirmed by a separate run). This stands in signoff/pending (timing_budget).
+
 ## The coarse comparators
 
 A coarse slice has about 0.37 ns from the end of its reset to its latch clock, and the staircase and any fast pulse put a full-scale input of the other sign just before a small one. In a degenerated pair the device whose gate falls turns off, and its source then falls only on its half-tail current. With the fine slices' sizes the +16 LSB coarse slice right after -32 LSB tripped at 10.4 LSB at tt, beyond the 3 LSB that the over-range takes. The coarse slices therefore run their first stage at twice the current on half the load and degeneration resistance, with pairs twice as wide and 100 nA trim units. Gain and trim step are those of the fine slices, and the lagging source catches up twice as fast. Right after a full-scale input of the other sign the ±16 LSB slices now trip within 1.36 LSB of their thresholds at tt, 0.80 LSB at ss_cold and ff_hot (coarse_step, schematic), inside half the over-range. The converter draws 11.91 mW from VDDA at tt, against 11.32 mW in a CI run of the design with fine-sized coarse slices (adc, schematic).

@@ -6,12 +6,21 @@ The adc bench moved from gear to trapezoidal steps (`.options method=trap` in be
 
 A gear hand run of a trial design (source switches in the coarse slices, not adopted, doc/notes/preamp-source-memory.md) also stopped with a time step too small, at 67.6 ns in calibration, just as the three coarse latches fired on nearly zero input.
 
+With the coarse slices at twice the stage-1 current (doc/notes/preamp-source-memory.md) both ss_cold runs finish, and the stops moved to ff_hot: sample 1 at 334.6 ns in the CI run of that commit and the run without mismatch at 384.6 ns (`python3 benches/adc/run.py` by hand with signoff's ff_hot header and netlist), each with a time step of 1.25e-22 s. Sample 2 finished. So the stop moves with the netlist and the mismatch draw, as a collapse at one event would.
+
 ## Cause
 
-Not found yet. No waveforms around the two stops were saved; the next step is a hand run of each failing deck to its stopping time with the latch and clock nodes saved.
+We saved every node of the ff_hot deck without mismatch from 300 ns to the stop (a hand run of the bench's own deck with `save all`). The stop fell on the rising edge of ckf, with the 20 fine StrongARMs starting to evaluate and p4 falling. No node was out of range or near a bridge threshold (every controller input sat at a rail), and both stops in the ff_hot runs came 4.6 ns into a period, on this edge. So the collapse is an event of the fine latch clock under trapezoidal integration, not a circuit fault. Three hand runs of the same decks tell the tolerance apart from the method:
 
-With the coarse slices at twice the stage-1 current (doc/notes/preamp-source-memory.md) both ss_cold runs finish, and the stops moved to ff_hot: sample 1 at 334.6 ns in the CI run of that commit and the run without mismatch at 384.6 ns (`python3 benches/adc/run.py` by hand with signoff's ff_hot header and netlist), each with a time step of 1.25e-22 s. Sample 2 finished. So the stop moves with the netlist and the mismatch draw, as a collapse at one event would.
+| Hand run at ff_hot (schematic, bench deck) | No mismatch | Sample 1 |
+|---|---|---|
+| trapezoidal, as in CI | stops at 384.6 ns | stops at 334.6 ns |
+| trapezoidal with itl4=100 (more Newton iterations a point) | stops at 384.6 ns | stops at 334.6 ns |
+| trapezoidal with xmu=0.45 (damped) | stops at 334.6 ns | stops at 309.6 ns |
+| gear | finishes, 0 LSB, 0 missing codes | finishes, 0 LSB, 0 missing codes |
+
+More Newton iterations change nothing, and ngspice names no node ("cause unrecorded"), which points at the truncation-error estimate of the trapezoidal rule at that edge rather than at convergence. Damping the rule moves the stop, and gear runs through.
 
 ## Fix
 
-None yet. The two rows that these runs feed, staircase and missing_codes, stand in signoff/pending with the stops named. Candidates are trapezoidal damping or gear with the looser step control that the bench already uses for its tolerance.
+The bench runs gear (`.options method=gear` in benches/adc/run.py). At ss_cold the gear run took 430 s of CPU against 417 s with trapezoidal steps (hand runs of the same deck, this machine), so gear no longer costs the CPU time it did when the bench moved to trapezoidal steps.
