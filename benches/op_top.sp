@@ -40,7 +40,7 @@ vd4 d4 0 0
 vd5 d5 0 {vdd}
 * preamplifier and trim DAC only: the latches add no bias point
 xpre linep linen rp rn outp outn trima trimb rst vbn vdda 0 preamp
-xdac d0 d1 d2 d3 d4 d5 trima trimb vbn vdda 0 trimdac
+xdac d0 d1 d2 d3 d4 d5 cal trima trimb vbn vdda 0 trimdac
 
 .control
 op

@@ -19,7 +19,7 @@ ref_settle: fine reference path after a change of the sub-range bit
 * preamplifier and trim DAC of a slice whose latch is left out
 .subckt preload sigp sign refp refn rst vbn vdda vss params: coarse=0
 xpre sigp sign refp refn outp outn trima trimb rst vbn vdda vss preamp coarse={coarse}
-xdac vss vss vss vss vss vdda trima trimb vbn vdda vss trimdac coarse={coarse}
+xdac vss vss vss vss vss vdda vss trima trimb vbn vdda vss trimdac coarse={coarse}
 xcwp outp vss cparasitic c=5f
 xcwn outn vss cparasitic c=5f
 .ends preload
@@ -160,11 +160,11 @@ xc2 finep finen rc2p rc2n 0 vbn vdda 0 preload coarse=1
 * fine MUXes and slices at trim code 32: whole slices at both ends, in the
 * middle and next to the input's thresholds, preamplifiers elsewhere
 xmux0 f31 f35 f47 f19 f33 sel0 sel0b sel1 sel1b selc selcb rp0 rn0 vdda 0 refmux
-xs0 finep finen rp0 rn0 p2 ckf 0 0 0 0 0 vdda q0 lp0 ln0 vbn vdda 0 slice
+xs0 finep finen rp0 rn0 p2 ckf 0 0 0 0 0 vdda cal q0 lp0 ln0 vbn vdda 0 slice
 xmux1 f32 f34 f48 f18 f33 sel0 sel0b sel1 sel1b selc selcb rp1 rn1 vdda 0 refmux
-xs1 finep finen rp1 rn1 p2 ckf 0 0 0 0 0 vdda q1 lp1 ln1 vbn vdda 0 slice
+xs1 finep finen rp1 rn1 p2 ckf 0 0 0 0 0 vdda cal q1 lp1 ln1 vbn vdda 0 slice
 xmux2 f33 f33 f49 f17 f33 sel0 sel0b sel1 sel1b selc selcb rp2 rn2 vdda 0 refmux
-xs2 finep finen rp2 rn2 p2 ckf 0 0 0 0 0 vdda q2 lp2 ln2 vbn vdda 0 slice
+xs2 finep finen rp2 rn2 p2 ckf 0 0 0 0 0 vdda cal q2 lp2 ln2 vbn vdda 0 slice
 xmux3 f34 f32 f50 f16 f33 sel0 sel0b sel1 sel1b selc selcb rp3 rn3 vdda 0 refmux
 xs3 finep finen rp3 rn3 p2 vbn vdda 0 preload
 xmux4 f35 f31 f51 f15 f33 sel0 sel0b sel1 sel1b selc selcb rp4 rn4 vdda 0 refmux
@@ -180,7 +180,7 @@ xs8 finep finen rp8 rn8 p2 vbn vdda 0 preload
 xmux9 f40 f26 f56 f10 f33 sel0 sel0b sel1 sel1b selc selcb rp9 rn9 vdda 0 refmux
 xs9 finep finen rp9 rn9 p2 vbn vdda 0 preload
 xmux10 f41 f25 f57 f9 f33 sel0 sel0b sel1 sel1b selc selcb rp10 rn10 vdda 0 refmux
-xs10 finep finen rp10 rn10 p2 ckf 0 0 0 0 0 vdda q10 lp10 ln10 vbn vdda 0 slice
+xs10 finep finen rp10 rn10 p2 ckf 0 0 0 0 0 vdda cal q10 lp10 ln10 vbn vdda 0 slice
 xmux11 f42 f24 f58 f8 f33 sel0 sel0b sel1 sel1b selc selcb rp11 rn11 vdda 0 refmux
 xs11 finep finen rp11 rn11 p2 vbn vdda 0 preload
 xmux12 f43 f23 f59 f7 f33 sel0 sel0b sel1 sel1b selc selcb rp12 rn12 vdda 0 refmux
@@ -194,11 +194,11 @@ xs15 finep finen rp15 rn15 p2 vbn vdda 0 preload
 xmux16 f47 f19 f63 f3 f33 sel0 sel0b sel1 sel1b selc selcb rp16 rn16 vdda 0 refmux
 xs16 finep finen rp16 rn16 p2 vbn vdda 0 preload
 xmux17 f48 f18 f64 f2 f33 sel0 sel0b sel1 sel1b selc selcb rp17 rn17 vdda 0 refmux
-xs17 finep finen rp17 rn17 p2 ckf 0 0 0 0 0 vdda q17 lp17 ln17 vbn vdda 0 slice
+xs17 finep finen rp17 rn17 p2 ckf 0 0 0 0 0 vdda cal q17 lp17 ln17 vbn vdda 0 slice
 xmux18 f49 f17 f65 f1 f33 sel0 sel0b sel1 sel1b selc selcb rp18 rn18 vdda 0 refmux
-xs18 finep finen rp18 rn18 p2 ckf 0 0 0 0 0 vdda q18 lp18 ln18 vbn vdda 0 slice
+xs18 finep finen rp18 rn18 p2 ckf 0 0 0 0 0 vdda cal q18 lp18 ln18 vbn vdda 0 slice
 xmux19 f50 f16 f66 f0 f33 sel0 sel0b sel1 sel1b selc selcb rp19 rn19 vdda 0 refmux
-xs19 finep finen rp19 rn19 p2 ckf 0 0 0 0 0 vdda q19 lp19 ln19 vbn vdda 0 slice
+xs19 finep finen rp19 rn19 p2 ckf 0 0 0 0 0 vdda cal q19 lp19 ln19 vbn vdda 0 slice
 
 * Slices 2 and 18 once more, with ideal reference steps between the levels of
 * unloaded tap followers at the time the selects switch, so that the

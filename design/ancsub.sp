@@ -199,74 +199,74 @@ xcwr66 r66 vss cparasitic c=20f
 * coarse slices at -16, 0 and +16 LSB, straight from the followers; each MUX has
 * its fixed pair and the VRCM state
 xmuxc0 r17 r49 r17 r49 r33 csel0 csel0b csel1 csel1b cselc cselcb rc0p rc0n vdda vss refmux
-xslicec0 linep linen rc0p rc0n rstc ckc trim_c0_0 trim_c0_1 trim_c0_2 trim_c0_3 trim_c0_4 trim_c0_5 c0 lc0p lc0n vbn vdda vss slice coarse=1
+xslicec0 linep linen rc0p rc0n rstc ckc trim_c0_0 trim_c0_1 trim_c0_2 trim_c0_3 trim_c0_4 trim_c0_5 cal c0 lc0p lc0n vbn vdda vss slice coarse=1
 
 xmuxc1 r33 r33 r33 r33 r33 csel0 csel0b csel1 csel1b cselc cselcb rc1p rc1n vdda vss refmux
-xslicec1 linep linen rc1p rc1n rstc ckc trim_c1_0 trim_c1_1 trim_c1_2 trim_c1_3 trim_c1_4 trim_c1_5 c1 lc1p lc1n vbn vdda vss slice coarse=1
+xslicec1 linep linen rc1p rc1n rstc ckc trim_c1_0 trim_c1_1 trim_c1_2 trim_c1_3 trim_c1_4 trim_c1_5 cal c1 lc1p lc1n vbn vdda vss slice coarse=1
 
 xmuxc2 r49 r17 r49 r17 r33 csel0 csel0b csel1 csel1b cselc cselcb rc2p rc2n vdda vss refmux
-xslicec2 linep linen rc2p rc2n rstc ckc trim_c2_0 trim_c2_1 trim_c2_2 trim_c2_3 trim_c2_4 trim_c2_5 c2 lc2p lc2n vbn vdda vss slice coarse=1
+xslicec2 linep linen rc2p rc2n rstc ckc trim_c2_0 trim_c2_1 trim_c2_2 trim_c2_3 trim_c2_4 trim_c2_5 cal c2 lc2p lc2n vbn vdda vss slice coarse=1
 
 * fine slices: slice k compares the folded input with k - 2 LSB (tap pair 0)
 * or k + 14 LSB (tap pair 1, when b = c2 or not c0)
 xmuxf0 r31 r35 r47 r19 r33 sel0 sel0b sel1 sel1b selc selcb rf0p rf0n vdda vss refmux
-xslicef0 finep finen rf0p rf0n rstf ckf trim_f0_0 trim_f0_1 trim_f0_2 trim_f0_3 trim_f0_4 trim_f0_5 f0 lf0p lf0n vbn vdda vss slice
+xslicef0 finep finen rf0p rf0n rstf ckf trim_f0_0 trim_f0_1 trim_f0_2 trim_f0_3 trim_f0_4 trim_f0_5 cal f0 lf0p lf0n vbn vdda vss slice
 
 xmuxf1 r32 r34 r48 r18 r33 sel0 sel0b sel1 sel1b selc selcb rf1p rf1n vdda vss refmux
-xslicef1 finep finen rf1p rf1n rstf ckf trim_f1_0 trim_f1_1 trim_f1_2 trim_f1_3 trim_f1_4 trim_f1_5 f1 lf1p lf1n vbn vdda vss slice
+xslicef1 finep finen rf1p rf1n rstf ckf trim_f1_0 trim_f1_1 trim_f1_2 trim_f1_3 trim_f1_4 trim_f1_5 cal f1 lf1p lf1n vbn vdda vss slice
 
 xmuxf2 r33 r33 r49 r17 r33 sel0 sel0b sel1 sel1b selc selcb rf2p rf2n vdda vss refmux
-xslicef2 finep finen rf2p rf2n rstf ckf trim_f2_0 trim_f2_1 trim_f2_2 trim_f2_3 trim_f2_4 trim_f2_5 f2 lf2p lf2n vbn vdda vss slice
+xslicef2 finep finen rf2p rf2n rstf ckf trim_f2_0 trim_f2_1 trim_f2_2 trim_f2_3 trim_f2_4 trim_f2_5 cal f2 lf2p lf2n vbn vdda vss slice
 
 xmuxf3 r34 r32 r50 r16 r33 sel0 sel0b sel1 sel1b selc selcb rf3p rf3n vdda vss refmux
-xslicef3 finep finen rf3p rf3n rstf ckf trim_f3_0 trim_f3_1 trim_f3_2 trim_f3_3 trim_f3_4 trim_f3_5 f3 lf3p lf3n vbn vdda vss slice
+xslicef3 finep finen rf3p rf3n rstf ckf trim_f3_0 trim_f3_1 trim_f3_2 trim_f3_3 trim_f3_4 trim_f3_5 cal f3 lf3p lf3n vbn vdda vss slice
 
 xmuxf4 r35 r31 r51 r15 r33 sel0 sel0b sel1 sel1b selc selcb rf4p rf4n vdda vss refmux
-xslicef4 finep finen rf4p rf4n rstf ckf trim_f4_0 trim_f4_1 trim_f4_2 trim_f4_3 trim_f4_4 trim_f4_5 f4 lf4p lf4n vbn vdda vss slice
+xslicef4 finep finen rf4p rf4n rstf ckf trim_f4_0 trim_f4_1 trim_f4_2 trim_f4_3 trim_f4_4 trim_f4_5 cal f4 lf4p lf4n vbn vdda vss slice
 
 xmuxf5 r36 r30 r52 r14 r33 sel0 sel0b sel1 sel1b selc selcb rf5p rf5n vdda vss refmux
-xslicef5 finep finen rf5p rf5n rstf ckf trim_f5_0 trim_f5_1 trim_f5_2 trim_f5_3 trim_f5_4 trim_f5_5 f5 lf5p lf5n vbn vdda vss slice
+xslicef5 finep finen rf5p rf5n rstf ckf trim_f5_0 trim_f5_1 trim_f5_2 trim_f5_3 trim_f5_4 trim_f5_5 cal f5 lf5p lf5n vbn vdda vss slice
 
 xmuxf6 r37 r29 r53 r13 r33 sel0 sel0b sel1 sel1b selc selcb rf6p rf6n vdda vss refmux
-xslicef6 finep finen rf6p rf6n rstf ckf trim_f6_0 trim_f6_1 trim_f6_2 trim_f6_3 trim_f6_4 trim_f6_5 f6 lf6p lf6n vbn vdda vss slice
+xslicef6 finep finen rf6p rf6n rstf ckf trim_f6_0 trim_f6_1 trim_f6_2 trim_f6_3 trim_f6_4 trim_f6_5 cal f6 lf6p lf6n vbn vdda vss slice
 
 xmuxf7 r38 r28 r54 r12 r33 sel0 sel0b sel1 sel1b selc selcb rf7p rf7n vdda vss refmux
-xslicef7 finep finen rf7p rf7n rstf ckf trim_f7_0 trim_f7_1 trim_f7_2 trim_f7_3 trim_f7_4 trim_f7_5 f7 lf7p lf7n vbn vdda vss slice
+xslicef7 finep finen rf7p rf7n rstf ckf trim_f7_0 trim_f7_1 trim_f7_2 trim_f7_3 trim_f7_4 trim_f7_5 cal f7 lf7p lf7n vbn vdda vss slice
 
 xmuxf8 r39 r27 r55 r11 r33 sel0 sel0b sel1 sel1b selc selcb rf8p rf8n vdda vss refmux
-xslicef8 finep finen rf8p rf8n rstf ckf trim_f8_0 trim_f8_1 trim_f8_2 trim_f8_3 trim_f8_4 trim_f8_5 f8 lf8p lf8n vbn vdda vss slice
+xslicef8 finep finen rf8p rf8n rstf ckf trim_f8_0 trim_f8_1 trim_f8_2 trim_f8_3 trim_f8_4 trim_f8_5 cal f8 lf8p lf8n vbn vdda vss slice
 
 xmuxf9 r40 r26 r56 r10 r33 sel0 sel0b sel1 sel1b selc selcb rf9p rf9n vdda vss refmux
-xslicef9 finep finen rf9p rf9n rstf ckf trim_f9_0 trim_f9_1 trim_f9_2 trim_f9_3 trim_f9_4 trim_f9_5 f9 lf9p lf9n vbn vdda vss slice
+xslicef9 finep finen rf9p rf9n rstf ckf trim_f9_0 trim_f9_1 trim_f9_2 trim_f9_3 trim_f9_4 trim_f9_5 cal f9 lf9p lf9n vbn vdda vss slice
 
 xmuxf10 r41 r25 r57 r9 r33 sel0 sel0b sel1 sel1b selc selcb rf10p rf10n vdda vss refmux
-xslicef10 finep finen rf10p rf10n rstf ckf trim_f10_0 trim_f10_1 trim_f10_2 trim_f10_3 trim_f10_4 trim_f10_5 f10 lf10p lf10n vbn vdda vss slice
+xslicef10 finep finen rf10p rf10n rstf ckf trim_f10_0 trim_f10_1 trim_f10_2 trim_f10_3 trim_f10_4 trim_f10_5 cal f10 lf10p lf10n vbn vdda vss slice
 
 xmuxf11 r42 r24 r58 r8 r33 sel0 sel0b sel1 sel1b selc selcb rf11p rf11n vdda vss refmux
-xslicef11 finep finen rf11p rf11n rstf ckf trim_f11_0 trim_f11_1 trim_f11_2 trim_f11_3 trim_f11_4 trim_f11_5 f11 lf11p lf11n vbn vdda vss slice
+xslicef11 finep finen rf11p rf11n rstf ckf trim_f11_0 trim_f11_1 trim_f11_2 trim_f11_3 trim_f11_4 trim_f11_5 cal f11 lf11p lf11n vbn vdda vss slice
 
 xmuxf12 r43 r23 r59 r7 r33 sel0 sel0b sel1 sel1b selc selcb rf12p rf12n vdda vss refmux
-xslicef12 finep finen rf12p rf12n rstf ckf trim_f12_0 trim_f12_1 trim_f12_2 trim_f12_3 trim_f12_4 trim_f12_5 f12 lf12p lf12n vbn vdda vss slice
+xslicef12 finep finen rf12p rf12n rstf ckf trim_f12_0 trim_f12_1 trim_f12_2 trim_f12_3 trim_f12_4 trim_f12_5 cal f12 lf12p lf12n vbn vdda vss slice
 
 xmuxf13 r44 r22 r60 r6 r33 sel0 sel0b sel1 sel1b selc selcb rf13p rf13n vdda vss refmux
-xslicef13 finep finen rf13p rf13n rstf ckf trim_f13_0 trim_f13_1 trim_f13_2 trim_f13_3 trim_f13_4 trim_f13_5 f13 lf13p lf13n vbn vdda vss slice
+xslicef13 finep finen rf13p rf13n rstf ckf trim_f13_0 trim_f13_1 trim_f13_2 trim_f13_3 trim_f13_4 trim_f13_5 cal f13 lf13p lf13n vbn vdda vss slice
 
 xmuxf14 r45 r21 r61 r5 r33 sel0 sel0b sel1 sel1b selc selcb rf14p rf14n vdda vss refmux
-xslicef14 finep finen rf14p rf14n rstf ckf trim_f14_0 trim_f14_1 trim_f14_2 trim_f14_3 trim_f14_4 trim_f14_5 f14 lf14p lf14n vbn vdda vss slice
+xslicef14 finep finen rf14p rf14n rstf ckf trim_f14_0 trim_f14_1 trim_f14_2 trim_f14_3 trim_f14_4 trim_f14_5 cal f14 lf14p lf14n vbn vdda vss slice
 
 xmuxf15 r46 r20 r62 r4 r33 sel0 sel0b sel1 sel1b selc selcb rf15p rf15n vdda vss refmux
-xslicef15 finep finen rf15p rf15n rstf ckf trim_f15_0 trim_f15_1 trim_f15_2 trim_f15_3 trim_f15_4 trim_f15_5 f15 lf15p lf15n vbn vdda vss slice
+xslicef15 finep finen rf15p rf15n rstf ckf trim_f15_0 trim_f15_1 trim_f15_2 trim_f15_3 trim_f15_4 trim_f15_5 cal f15 lf15p lf15n vbn vdda vss slice
 
 xmuxf16 r47 r19 r63 r3 r33 sel0 sel0b sel1 sel1b selc selcb rf16p rf16n vdda vss refmux
-xslicef16 finep finen rf16p rf16n rstf ckf trim_f16_0 trim_f16_1 trim_f16_2 trim_f16_3 trim_f16_4 trim_f16_5 f16 lf16p lf16n vbn vdda vss slice
+xslicef16 finep finen rf16p rf16n rstf ckf trim_f16_0 trim_f16_1 trim_f16_2 trim_f16_3 trim_f16_4 trim_f16_5 cal f16 lf16p lf16n vbn vdda vss slice
 
 xmuxf17 r48 r18 r64 r2 r33 sel0 sel0b sel1 sel1b selc selcb rf17p rf17n vdda vss refmux
-xslicef17 finep finen rf17p rf17n rstf ckf trim_f17_0 trim_f17_1 trim_f17_2 trim_f17_3 trim_f17_4 trim_f17_5 f17 lf17p lf17n vbn vdda vss slice
+xslicef17 finep finen rf17p rf17n rstf ckf trim_f17_0 trim_f17_1 trim_f17_2 trim_f17_3 trim_f17_4 trim_f17_5 cal f17 lf17p lf17n vbn vdda vss slice
 
 xmuxf18 r49 r17 r65 r1 r33 sel0 sel0b sel1 sel1b selc selcb rf18p rf18n vdda vss refmux
-xslicef18 finep finen rf18p rf18n rstf ckf trim_f18_0 trim_f18_1 trim_f18_2 trim_f18_3 trim_f18_4 trim_f18_5 f18 lf18p lf18n vbn vdda vss slice
+xslicef18 finep finen rf18p rf18n rstf ckf trim_f18_0 trim_f18_1 trim_f18_2 trim_f18_3 trim_f18_4 trim_f18_5 cal f18 lf18p lf18n vbn vdda vss slice
 
 xmuxf19 r50 r16 r66 r0 r33 sel0 sel0b sel1 sel1b selc selcb rf19p rf19n vdda vss refmux
-xslicef19 finep finen rf19p rf19n rstf ckf trim_f19_0 trim_f19_1 trim_f19_2 trim_f19_3 trim_f19_4 trim_f19_5 f19 lf19p lf19n vbn vdda vss slice
+xslicef19 finep finen rf19p rf19n rstf ckf trim_f19_0 trim_f19_1 trim_f19_2 trim_f19_3 trim_f19_4 trim_f19_5 cal f19 lf19p lf19n vbn vdda vss slice
 
 .ends ancsub

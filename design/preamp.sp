@@ -27,16 +27,21 @@ xdegref refa refb vss rppd w={coarse ? 1u : 2u} l={coarse ? 37.5u : 150u} b=0
 xtail3 refa vbn vss vss sg13_lv_nmos w={coarse ? 48u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
 xtail4 refb vbn vss vss sg13_lv_nmos w={coarse ? 48u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
 
-* The trim DAC adds 32 units to each signal half tail at mid-code. A replica of
-* its reference adds the same to each reference half tail, so the two pairs
-* carry equal currents at every corner. A 1% difference moves the trip point
-* at the top threshold by about 2.5 mV.
+* The trim DAC adds 32.5 units to each signal half tail at mid-code in
+* conversion. A replica of its reference adds the same to each reference half
+* tail, so the two pairs carry equal currents at every corner. A 1% difference
+* moves the trip point at the top threshold by about 2.5 mV.
 xrsink rpref vbn vss vss sg13_lv_nmos w=1.6u l=2u ng=2
 xrpdio rpref rpref vdda vdda sg13_lv_pmos w=2u l=1u
 xrpcopy rnref rpref vdda vdda sg13_lv_pmos w={coarse ? 3.2u : 1.6u} l=1u
 xrndio rnref rnref vss vss sg13_lv_nmos w=16u l=16u ng=16
 xrunit1 refa rnref vss vss sg13_lv_nmos w=32u l=16u ng=32
 xrunit2 refb rnref vss vss sg13_lv_nmos w=32u l=16u ng=32
+* half units as in the trim DAC, two units in series
+xrhalf1a refa rnref rhalf1 vss sg13_lv_nmos w=1u l=16u
+xrhalf1b rhalf1 rnref vss vss sg13_lv_nmos w=1u l=16u
+xrhalf2a refb rnref rhalf2 vss sg13_lv_nmos w=1u l=16u
+xrhalf2b rhalf2 rnref vss vss sg13_lv_nmos w=1u l=16u
 
 * first-stage loads
 * 7.5 kohm (3.75 kohm coarse) keeps the stage-1 output near 0.6 V at ss_cold

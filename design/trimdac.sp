@@ -2,7 +2,7 @@
 
 * A higher code pulls more current from outb (the sign device's source), which
 * raises the trip point. The fixed unit on outa makes code 32 balanced.
-.subckt trimdac d0 d1 d2 d3 d4 d5 outa outb vbn vdda vss params: coarse=0
+.subckt trimdac d0 d1 d2 d3 d4 d5 cal outa outb vbn vdda vss params: coarse=0
 * local reference, 0.8 uA into 16 units (1.6 uA coarse)
 xsink pref vbn vss vss sg13_lv_nmos w=1.6u l=2u ng=2
 xpdio pref pref vdda vdda sg13_lv_pmos w=2u l=1u
@@ -24,6 +24,8 @@ xinvp4 d4b d4 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xinvn4 d4b d4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinvp5 d5b d5 vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xinvn5 d5b d5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvpc calb cal vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xinvnc calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * unit sources, w=1u l=16u each: 16 um2 holds the major carry within 0.5 step at 3 sigma
 * Every bit is one device of 1 um fingers. The kit draws one mismatch value over
@@ -36,6 +38,16 @@ xbit2 src2 nref vss vss sg13_lv_nmos w=4u l=16u ng=4
 xbit3 src3 nref vss vss sg13_lv_nmos w=8u l=16u ng=8
 xbit4 src4 nref vss vss sg13_lv_nmos w=16u l=16u ng=16
 xbit5 src5 nref vss vss sg13_lv_nmos w=32u l=16u ng=32
+
+* Half units, each two unit devices in series so that it tracks the units. One
+* sits on outa, the other goes to outb in conversion and to outa while cal is
+* high. The trim search then sees the trip point half a step lower than
+* conversion does, which centres the step that the search leaves
+* (doc/notes/slice-trim-centring.md).
+xhalfa1 outa nref halfa vss sg13_lv_nmos w=1u l=16u
+xhalfa2 halfa nref vss vss sg13_lv_nmos w=1u l=16u
+xhalfb1 srch nref halfb vss sg13_lv_nmos w=1u l=16u
+xhalfb2 halfb nref vss vss sg13_lv_nmos w=1u l=16u
 
 * steering switches, bit high to outb
 xona0 outa d0b src0 vss sg13_lv_nmos w=1u l=0.13u
@@ -50,4 +62,6 @@ xona4 outa d4b src4 vss sg13_lv_nmos w=1u l=0.13u
 xonb4 outb d4 src4 vss sg13_lv_nmos w=1u l=0.13u
 xona5 outa d5b src5 vss sg13_lv_nmos w=1u l=0.13u
 xonb5 outb d5 src5 vss sg13_lv_nmos w=1u l=0.13u
+xonah outa cal srch vss sg13_lv_nmos w=1u l=0.13u
+xonbh outb calb srch vss sg13_lv_nmos w=1u l=0.13u
 .ends trimdac

@@ -79,7 +79,7 @@ vd2 d2 0 {{b2}}
 vd3 d3 0 {{b3}}
 vd4 d4 0 {{b4}}
 vd5 d5 0 {{b5}}
-xslice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 q latp latn vbn vdda 0 slice
+xslice sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 calin q latp latn vbn vdda 0 slice
 .ic v(q)=0 v(xslice.qb)={vdd_ic}
 .end
 """

@@ -1,6 +1,6 @@
 # Centring the trim residual
 
-The trim search keeps a bit while the slice still reads 1 at zero input, so it ends on the highest code whose trip point lies below zero. The residual after the search therefore lies between one step below zero and zero (-1.16 mV to 0 at tt, -1.32 mV to 0 at ff_hot), never above, and it averages half a step below zero.
+The trim search keeps a bit while the slice still reads 1 at zero input, so it ends on the highest code whose trip point lies below zero. Without help the residual after the search therefore lies between one step below zero and zero (-1.16 mV to 0 at tt, -1.32 mV to 0 at ff_hot), never above, and it averages half a step below zero.
 
 ## Why a fixed shift does not help
 
@@ -22,4 +22,6 @@ We tried this in a copy of the cells outside design/. The trim DAC gets a pin ca
 
 The half units leave code 32 and the step where they were and move the ss_cold residual from -0.81 mV to +0.19 mV, inside the half step of 0.47 mV there. One mismatch sample at ss_cold (seed 1, which draws differently once devices are added) gave code 9 and a residual of -0.31 mV at 0 LSB and -1.19 mV at 33 LSB.
 
-Until the trim DAC and the slice get the cal pin (doc/blocks.md and the top level), design/trimdac.sp keeps its single fixed unit on outa, and the residual stays within one step below zero.
+## In the design
+
+The trim DAC and the slice now have the cal pin, after d5, and design/trimdac.sp holds the two half units and their steering switches as described above. The preamplifier's replica has one half unit a side. design/ancsub.sp ties the cal pin of all 23 slices to the top-level cal, the net that the clock generator and both MUX drivers take, and the slice benches drive it from the same source as their MUX driver's cal. doc/blocks.md gives the pins.
