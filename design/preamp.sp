@@ -1,8 +1,8 @@
 * Two-stage comparator preamplifier, differential difference first stage
 
-* coarse=1 doubles the stage-1 current on half the resistance, which keeps the
-* gain and the trim step and halves the time that a source turned off by a
-* full-scale step needs to catch up (doc/notes/preamp-source-memory.md).
+* coarse=1 doubles the stage-1 current on half the degeneration, which keeps
+* the trim step and halves the time that a source turned off by a full-scale
+* step needs to catch up (doc/notes/preamp-source-memory.md).
 .subckt preamp sigp sign refp refn outp outn trima trimb rst vbn vdda vss params: coarse=0
 * signal pair, sources at trima and trimb
 * l=1u in weak inversion keeps VGS near 0.4 V at ss_cold under the low gate.
@@ -44,10 +44,12 @@ xrhalf2a refb rnref rhalf2 vss sg13_lv_nmos w=1u l=16u
 xrhalf2b rhalf2 rnref vss vss sg13_lv_nmos w=1u l=16u
 
 * first-stage loads
-* 7.5 kohm (3.75 kohm coarse) keeps the stage-1 output near 0.6 V at ss_cold
-* for the NMOS second stage
-xload1 vdda s1p vss rppd w=2u l={coarse ? 28u : 56u} b=0
-xload2 vdda s1n vss rppd w=2u l={coarse ? 28u : 56u} b=0
+* Fine: 6.6 kohm puts the stage-1 output at 0.62 V at ss_cold. With 7.5 kohm
+* the conducting device of each pair left saturation at 33 LSB (gate 0.92 V,
+* drain 0.55 V), and the stage-2 and latch offsets that the trim cancels at
+* 0 LSB came back there (doc/notes/slice-threshold-error.md). Coarse: 3.75 kohm.
+xload1 vdda s1p vss rppd w=2u l={coarse ? 28u : 49u} b=0
+xload2 vdda s1n vss rppd w=2u l={coarse ? 28u : 49u} b=0
 
 * Second stage, gain about 3.7. Its gates are most of the stage-1 load, and at
 * w=16u l=1u they made the stage-1 time constant about 1.6 ns, so the decision
@@ -55,16 +57,19 @@ xload2 vdda s1n vss rppd w=2u l={coarse ? 28u : 56u} b=0
 * a pair offset near 1.5 mV (1 sigma).
 xamp1 outn s1p tail2 vss sg13_lv_nmos w=8u l=0.5u
 xamp2 outp s1n tail2 vss sg13_lv_nmos w=8u l=0.5u
-xtail5 tail2 vbn vss vss sg13_lv_nmos w=64u l=1u ng=8
+* w=61u, because the higher stage-1 output gives this tail more Vds, and at
+* w=64u it drew 2.4 uA more at tt than with the 7.5 kohm loads
+xtail5 tail2 vbn vss vss sg13_lv_nmos w=61u l=1u ng=8
 xload3 vdda outp vss rppd w=2u l=65u b=0
 xload4 vdda outn vss rppd w=2u l=65u b=0
 
 * reset switches
 xinv rstb rst vdda vdda sg13_lv_pmos w=1u l=0.13u
 xinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
-* The stage-1 outputs sit near 0.55 V at ss_cold, where neither l=0.13u device
-* conducts. l=0.3u lowers the NMOS threshold to 0.34 V, and w=8u clears the
-* 200 mV left by a full-scale input within the reset phase.
+* The stage-1 outputs sit at 0.55 V (coarse) to 0.62 V (fine) at ss_cold, where
+* neither l=0.13u device conducts well. l=0.3u lowers the NMOS threshold to
+* 0.34 V, and w=8u clears the 200 mV left by a full-scale input within the
+* reset phase.
 xrst1n s1p rst s1n vss sg13_lv_nmos w=8u l=0.3u ng=2
 xrst1p s1p rstb s1n vdda sg13_lv_pmos w=2u l=0.13u
 * stage-2 outputs at 0.75 V or more: the PMOS carries the reset

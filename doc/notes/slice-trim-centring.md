@@ -25,3 +25,13 @@ The half units leave code 32 and the step where they were and move the ss_cold r
 ## In the design
 
 The trim DAC and the slice now have the cal pin, after d5, and design/trimdac.sp holds the two half units and their steering switches as described above. The preamplifier's replica has one half unit a side. design/ancsub.sp ties the cal pin of all 23 slices to the top-level cal, the net that the clock generator and both MUX drivers take, and the slice benches drive it from the same source as their MUX driver's cal. doc/blocks.md gives the pins.
+
+A hand run of the slice testbench without mismatch (trim search as in the benches, then clocked trip points at 0 LSB) shows the shift between the two states:
+
+| Corner (schematic) | Code | Trip point with cal high | Trip point in conversion | Step |
+|---|---|---|---|---|
+| tt | 32 | -0.92 mV | -0.48 mV | 1.14 mV |
+| ss_cold | 32 | -0.48 mV | -0.11 mV | 0.89 mV |
+| ff_hot | 33 | -0.05 mV | +0.48 mV | 1.33 mV |
+
+The half unit moves the trip point by 0.38 to 0.42 of a step rather than exactly half, because the two devices in series carry a little less than half a unit. The residual after the search then lies between about 0.6 of a step below zero and 0.4 above. With mismatch, slice_offset gives the residuals in doc/notes/slice-threshold-error.md.
