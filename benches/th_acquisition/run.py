@@ -74,9 +74,9 @@ xfollowp holdp linep vbp vdda 0 follower m=16
 xfollown holdn linen vbp vdda 0 follower m=16
 vtrimlo tlo 0 0
 vtrimhi thi 0 {{vdd}}
-xc0 linep linen rc0p rc0n rstc ckc tlo tlo tlo tlo tlo thi c0 c0p c0n vbn vdda 0 slice coarse=1
-xc1 linep linen rc1p rc1n rstc ckc tlo tlo tlo tlo tlo thi c1 c1p c1n vbn vdda 0 slice coarse=1
-xc2 linep linen rc2p rc2n rstc ckc tlo tlo tlo tlo tlo thi c2 c2p c2n vbn vdda 0 slice coarse=1
+xc0 linep linen rc0p rc0n rstc ckc tlo tlo tlo tlo tlo thi cal c0 c0p c0n vbn vdda 0 slice coarse=1
+xc1 linep linen rc1p rc1n rstc ckc tlo tlo tlo tlo tlo thi cal c1 c1p c1n vbn vdda 0 slice coarse=1
+xc2 linep linen rc2p rc2n rstc ckc tlo tlo tlo tlo tlo thi cal c2 c2p c2n vbn vdda 0 slice coarse=1
 xswe c0p c0n c1p c1n c2p c2n p1 cal swen vdda 0 swenable
 xswap linep linen finep finen c1 swen p1 cal vdda 0 swap
 
