@@ -33,6 +33,12 @@ test: all
 	status=0; signoff run signoff/ancsub.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# Raw offset and trim step of the fine slice over 30 mismatch samples a corner,
+# outside CI (about 90 CPU-minutes)
+offset-sweep: all
+	signoff sim signoff/ancsub.toml slice_offset --corner tt,ss_cold,ff_hot --samples 30 --out build/offset_sweep
+	python3 scripts/offset_sweep.py build/offset_sweep/spec/slice_offset
+
 # Each block's shortest bench once at the corner crossings, outside CI. The
 # slice benches run two mismatch samples a crossing in place of their rows'
 # eight and four, and the rest run without mismatch.
@@ -49,4 +55,4 @@ crossings:
 clean:
 	rm -rf build/*.vvp
 
-.PHONY: all build setup staircase test crossings clean
+.PHONY: all build setup staircase test offset-sweep crossings clean

@@ -85,12 +85,12 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 15
      - The raw offset was about 14 mV rms at tt and 17 mV at ss_cold, because stage 1 gained 0.6 and the clocked decision saw about 60% of that, so the ±32-step trim covered only about 1.7 sigma at ss_cold.
      - serious
-     - Not fixed yet. The stage-2 pair is now smaller (w=8u l=0.5u) for speed, which raises its offset to about 1.5 mV (1 sigma), inside the plan's budget. Gain ahead of the latch and a trim range of 4 sigma at every corner come with the corner work.
+     - Partly. With the fine stage-1 loads at 6.6 kohm the raw error at 0 LSB is 8.4 mV, 7.9 mV and 8.3 mV rms at tt, ss_cold and ff_hot over 8 seeds (slice_offset, schematic), at the plan's 8 mV, and the trim reaches about ±32 steps of 1.19 mV, 0.96 mV and 1.34 mV, 4.5, 3.9 and 5.2 times that rms. The recorded 30-seed sweep a corner, which would make these figures firm, is not done yet.
      - ancsub:spec:staircase and ancsub:spec:missing_codes with mismatch (the adc bench prints railed_trims); offset_sweep (pending)
    * - 16
      - The residual grew with the threshold, -3.31 mV at 33 LSB against -1.06 mV at 0 LSB (ss_cold, seed 1), from a current difference between the stage-1 signal and reference pairs.
      - serious
-     - Not fixed yet.
+     - The cause was another one. At ss_cold and 33 LSB the conducting stage-1 device left saturation (Vds 0.113 V against Vdsat 0.140 V), so stage 1 gained about a third less there and part of the stage-2 and latch offsets that the trim cancels at 0 LSB came back (an attribution over 8 seeds with groups of devices taken out of the draw, doc/notes/slice-threshold-error.md). The fine stage-1 loads went from 7.5 kohm to 6.6 kohm, which keeps that device 35 mV above Vdsat, and the residual now changes by at most 2.3 mV from 0 to 33 LSB (7.0 mV before).
      - ancsub:spec:residual_offset (trip points at -2, 0, 16, 17 and 33 LSB); gain_mismatch_budget (pending)
    * - 17
      - The whole-converter transient was estimated at an hour of CPU and its operating point failed at ss_cold, seed 2.
@@ -105,8 +105,8 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 19
      - The trim search ends up to one step below zero.
      - minor
-     - Not fixed yet (a cal pin on the trim DAC, prototyped in doc/notes/slice-trim-centring.md).
-     - ancsub:spec:residual_offset; trim_centring (pending)
+     - The trim DAC and the slice have a cal pin. A half unit moves to the side that lowers the trip point in calibration only, so the search ends within about -0.6 to +0.4 of a step of zero (doc/notes/slice-trim-centring.md).
+     - ancsub:spec:residual_offset (every run within ±2.5 mV over 8 seeds at tt, ss_cold and ff_hot, slice_offset, schematic)
    * - 20
      - swen rose before the coarse outputs were valid, so the swap closed in the previous sample's sign and re-switched while closed, shorting the signal lines through the fine lines.
      - serious
@@ -140,7 +140,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 26
      - The gain mismatch between the signal and reference paths (followers, degeneration resistors, tail currents) is not trimmed at zero input and was missing from the offset budget.
      - serious
-     - Not yet fixed. One slice_offset seed at ss_cold already shows -3.3 mV at 33 LSB against about -1 mV at 0 LSB, the signature of this case. The terms are to be budgeted as one signal-to-reference gain error and confirmed by a longer recorded seed sweep.
+     - The growth with the threshold that pointed at this case came mostly from stage 1 leaving saturation (case 16). In the attribution the half tails added 1 mV to 2 mV rms and the resistors 0.55 mV or less to the growth from 0 to 33 LSB at ss_cold (doc/notes/slice-threshold-error.md). The terms are still to be budgeted as one signal-to-reference gain error and confirmed by a longer recorded seed sweep.
      - gain_mismatch_budget (pending); ancsub:spec:residual_offset at 33 LSB with 8 seeds a corner
    * - 27
      - After a full-scale input of the other sign the +-16 LSB coarse slices tripped about 6 LSB early at tt (8 LSB at ss_cold), because the source of the pair device that the step turns off slews on its half tail. Inputs of 9.5 to 12.5 LSB in magnitude then read the wrong sub-range, which gave 4 LSB and 7 missing codes in the typical staircase.
@@ -155,7 +155,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 29
      - The next track phase can reach the fine latches before they have decided: ckf rises 0.15 ns to 0.34 ns before P1, and the swap opens and the fine lines are equalized a few gate delays after P1, while at ss_cold a 1 mV input has not resolved 0.8 ns after the latch clock. The slice benches hold their input steady, so they cannot show it.
      - serious
-     - No circuit change. The fine lines start to move 0.21 ns to 0.46 ns after ckf, through the swap that is still closed as the T/H tracks, and the equalizer 0.51 ns to 1.12 ns after it. The move reaches the latch inputs only through both preamplifier stages, when the StrongARM is already regenerating, so a 1 mV input is decided right at every corner, and at ss_cold still with ckf 0.39 ns later than now (doc/notes/fine-latch-window.md).
+     - The bench found no wrong decision with the clocks as they were. Later p1 lost the gap after p4, to give the T/H more tracking time (doc/notes/th-acquisition.md), which brought the next track phase 0.2 ns to 0.27 ns nearer to ckf, so the swap's equalizer now ties the fine lines only after the sampling instant: 1.34 ns after ckf at tt and 1.45 ns at ss_cold, against 0.33 ns and 0.78 ns for the latch to resolve ±1 mV (fine_window). Before that change, the fine lines started to move 0.21 ns to 0.46 ns after ckf, through the swap that is still closed as the T/H tracks, and the equalizer 0.51 ns to 1.12 ns after it. The move reaches the latch inputs only through both preamplifier stages, when the StrongARM is already regenerating, so a 1 mV input is decided right at every corner, and at ss_cold still with ckf 0.39 ns later than now (doc/notes/fine-latch-window.md).
      - fine_window bench, own row ``ancsub:spec:fine_window`` (0 wrong decisions at tt, ss_cold and ff_hot)
    * - 30
      - CKD comes 15 ps to 49 ps before P2 and ckc rises with P2, so at ff_hot the controller's C inputs hold for only about 0.15 ns to 0.2 ns after CKD, against the 0.3 ns the flow is to be given. The d_cosim registers have no hold time, so the adc bench cannot fail on it.

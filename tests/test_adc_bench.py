@@ -82,3 +82,16 @@ def test_pwl_steps_fall_between_samples():
         level = np.interp(instant, [t for t, _ in points], [v for _, v in points])
         assert level == pytest.approx(staircase.centre(code) * adc.LSB)
         assert min(abs(t - instant) for t, _ in points) > 1.0e-9
+
+
+def test_a_collapsed_time_step_is_found():
+    log = "Note: foo\ndoAnalyses: TRAN:  Timestep too small; time = 5.26174e-08, timestep = 1.25e-22: cause unrecorded.\n"
+    assert "5.26174e-08" in adc.collapsed(log)
+    assert adc.collapsed("Error: incomplete or empty netlist\n") is None
+    assert adc.collapsed("") is None
+
+
+def test_the_retry_tolerance_is_tighter():
+    assert len(adc.RELTOLS) == 2 and adc.RELTOLS[1] < adc.RELTOLS[0]
+    deck = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, adc.RELTOLS[1])
+    assert ".options reltol=0.0001" in deck

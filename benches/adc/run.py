@@ -40,7 +40,16 @@ FIRST_STAIR_SAMPLE = 22
 STEP_AFTER_SAMPLE = 1.5e-9
 STEP_EDGE = 0.1e-9
 SAMPLE_TOLERANCE = 0.8e-9
+RELTOLS = (1e-3, 1e-4)
 WAVES = ["ckd", "cal", "xdut.p1", *[f"code{bit}" for bit in range(6)]]
+
+
+def collapsed(log):
+    """ngspice's line on a time step that shrank to nothing, or None."""
+    for line in log.splitlines():
+        if "timestep too small" in line.lower():
+            return line.strip()
+    return None
 
 
 def fail(message):
@@ -87,7 +96,7 @@ def pwl(points, sign):
     return " ".join(f"{time:.5e} {INPUT_CM + sign * value / 2:.6f}" for time, value in points)
 
 
-def deck(env, points, stop, start):
+def deck(env, points, stop, start, reltol):
     outputs = ["c0", "c1", "c2"] + [f"f{k}" for k in range(20)]
     logic_in = " ".join(f"d_{name}" for name in outputs) + " d_ckd d_resetn"
     codes = " ".join(f"code{bit}" for bit in range(6))
@@ -98,10 +107,9 @@ def deck(env, points, stop, start):
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         f'.include "{ROOT}/design/slice.sp"',
         f'.include "{ROOT}/design/ancsub.sp"',
-        "* reltol=1e-4 as in every other bench: with 1e-3 the time step collapsed as",
-        "* the three coarse latches fired on a nulled input in calibration at tt",
-        "* (doc/notes/adc-bench-steps.md).",
-        ".options reltol=1e-4",
+        "* Codes sit half an LSB from every threshold, so this run takes a looser",
+        "* tolerance than the slice benches, unless a first run collapsed.",
+        f".options reltol={reltol:g}",
         "* KLU: a third less CPU a step than Sparse on this deck, and the only solver",
         "* whose operating point converged at every corner and seed tried",
         ".options klu",
@@ -239,10 +247,17 @@ def main():
     last = nominal_sample(FIRST_STAIR_SAMPLE + len(codes) - 1)
     stop = last + 2.6 * PERIOD
     points = input_points(codes, args.search_input)
-    Path(folder, "adc.sp").write_text(deck(env, points, stop, first))
-    with open(Path(folder, "adc.log"), "w") as output:
-        done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    log = Path(folder, "adc.log").read_text()
+    # The time step can collapse where latches fire on a nulled input
+    # (doc/notes/adc-bench-steps.md); such a run is made once more at the slice
+    # benches' tolerance, and a second collapse fails the bench.
+    for reltol in RELTOLS:
+        Path(folder, "adc.sp").write_text(deck(env, points, stop, first, reltol))
+        with open(Path(folder, "adc.log"), "w") as output:
+            done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        log = Path(folder, "adc.log").read_text()
+        if not (done.returncode and collapsed(log)):
+            break
+        print(f"time step collapsed with reltol={reltol:g}: {collapsed(log)}")
     if done.returncode:
         fail(f"ngspice exited with {done.returncode}; see adc.log")
 
@@ -268,6 +283,7 @@ def main():
     # fine ones means the coarse slices measured something other than offset.
     fine_median = float(np.median(found[3:]))
     print(f"coarse_trim_gap_codes = {max(abs(code - fine_median) for code in found[:3]):.1f}")
+    print(f"reltol = {reltol:g}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from ngsession import NgspiceSession  # noqa: E402
 from slicemeas import find_trip  # noqa: E402
+from frontend import CLOCKS, PREAMBLE  # noqa: E402
 
 LSB_MV = 12.5
 MARGIN_LSB = 1.0 / LSB_MV
@@ -23,24 +24,8 @@ HALF_WIDTH_LSB = 0.5
 STEPS = 6
 FINE_LINE_START = 0.65
 
-DECK = """* fine_window: fine slice decision as the next sample starts tracking
-.include {header}
-.include {netlist}
-.include {root}/design/slice.sp
-.options method=gear reltol=1e-4 klu
-.param x=16 xnext=16 tstep=10n lsb=0.00625
-
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-iref vdda ibias 20u
-xbias ibias vbn vbp vdda 0 bias
-
-* 800 MHz clock, 50 ps edges through 50 ohm
-vclk clks 0 pulse(0 {{vddd}} 0.2n 50p 50p 575p 1.25n)
-rclk clks clk4x 50
-vcal cal 0 0
-xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
-
+DECK = ("* fine_window: fine slice decision as the next sample starts tracking\n" + PREAMBLE
+        + ".param x=16 xnext=16 tstep=10n lsb=0.00625\n\n" + CLOCKS + """
 * x until tstep, then xnext
 vsp sp 0 pwl(0 {{0.21+x*lsb}} {{tstep-50p}} {{0.21+x*lsb}} {{tstep}} {{0.21+xnext*lsb}})
 vsn sn 0 pwl(0 {{0.21-x*lsb}} {{tstep-50p}} {{0.21-x*lsb}} {{tstep}} {{0.21-xnext*lsb}})
@@ -122,7 +107,7 @@ xlckd ckd 0 cparasitic c=50f
 .ic v(c0)=0 v(xc0.qb)={{vdd}} v(c1)=0 v(xc1.qb)={{vdd}} v(c2)=0 v(xc2.qb)={{vdd}}
 .ic v(f18)=0 v(xf18.qb)={{vdd}} v(finep)={fine} v(finen)={fine}
 .end
-"""
+""")
 
 # Sample 1 starts from the operating point and is not used. Samples 2 and 3
 # take x, the slice's decision on sample 3 is read at the controller's

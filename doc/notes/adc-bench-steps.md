@@ -21,6 +21,10 @@ We saved every node of the ff_hot deck without mismatch from 300 ns to the stop 
 
 More Newton iterations change nothing, and ngspice names no node ("cause unrecorded"), which points at the truncation-error estimate of the trapezoidal rule at that edge rather than at convergence. Damping the rule moves the stop, and gear runs through.
 
+Gear alone was not the whole answer. With the later design (p1 without the gap after p4 and the T/H pedestal compensation), the gear run at tt without mismatch stopped the same way at 52.6 ns, in calibration, on the rising edge of ckc as the three coarse latches fired on a nulled input (all three identical, about 6 mV at the StrongARM inputs), again with no node out of range. Two hand runs of that deck from 0 to 60 ns both ran through: one with reltol=1e-4 and one with reltol=1e-3 and a largest step of 10 ps.
+
+Trapezoidal steps also read codes that gear did not: ff_hot sample 2 gave 2 LSB and 11 missing codes with trapezoidal steps and 1 LSB and 1 missing code with gear, on the same deck (hand runs).
+
 ## Fix
 
-The bench runs gear (`.options method=gear` in benches/adc/run.py). At ss_cold the gear run took 430 s of CPU against 417 s with trapezoidal steps (hand runs of the same deck, this machine), so gear no longer costs the CPU time it did when the bench moved to trapezoidal steps.
+The bench runs gear in place of trapezoidal steps, with reltol=1e-3 (benches/adc/run.py). If that run still ends with a time step too small, it is made once more with reltol=1e-4, the tolerance of the slice benches, and the bench prints the line of the first collapse and the tolerance that gave the figures (`reltol`). A second collapse fails the bench. A CI run with reltol=1e-4 for every adc run took about 30 minutes of CPU a run against 7 to 11 minutes with 1e-3 (the figures are in the README), so the tighter tolerance is kept for the runs that need it. At ss_cold gear with 1e-3 took 430 s of CPU against 417 s with trapezoidal steps (hand runs of the same deck, this machine).

@@ -32,6 +32,10 @@ The cross-coupled capacitors load the 50 Ω source and the opposite line, so the
 
 p1 now rises on bb and not on bbd, so the gap between p4 and p1 (0.27 ns at ss_cold) goes to tracking: p1t is high for 1.14 ns, 1.06 ns and 1.15 ns at tt, ss_cold and ff_hot. p4 drives nothing outside the clock generator, and swen still falls with p1, so the swap now opens as early as the T/H starts tracking. The fine latches still have to resolve while the next sample tracks, so the swap's equalizer no longer ties the fine lines at the start of p1 but only once p1 has fallen, before swen rises again (design/swap.sp has p1 as a new pin). fine_window at ss_cold then gave 0 wrong decisions, with the equalizer 1.45 ns after ckf against 0.78 ns for the latch to resolve ±1 mV (0.81 ns with the earlier equalizer, 0.03 ns of margin).
 
+## Pedestal
+
+The switches' turn-off also lowered both hold nodes by 43 mV, 32 mV and 54 mV at tt, ss_cold and ff_hot (th_acquisition's deck, common mode of the held pair against the source's 0.21 V). Conversion therefore ran the signal pairs 30 mV to 50 mV below the reference pairs and below the common mode of calibration, where the hold nodes are tied to VRCM. The T/H now kicks both hold nodes back up once the switches are off, with a delayed inverse of p1t (three inverters) through 66 fF of MIM on each node. That leaves -1 mV, +4 mV and -9 mV. A 50 fF trial left -11 mV, -6 mV and -17 mV, and 66 fF is the value that nulls the three corners best together, because the pedestal grows faster from ss_cold to ff_hot than the supply that sets the kick. The held error of th_acquisition went from 0.94 mV, 6.88 mV and 1.58 mV to 1.47 mV, 5.13 mV and 0.24 mV, and cal_hold and hold_thd stay met (0.136 mV and -64.1 dBc at ss_cold). The fine trims of the adc bench without mismatch did not move (35 at ss_cold with and without it), so the gap to the coarse trims (coarse_cal_offset) has another cause.
+
 ## What is still open
 
-The full-scale reversal (-31.5 LSB to +31.5 LSB) still leaves 6.88 mV at ss_cold, and steps of 0.57 V to 0.59 V leave 2 mV to 3.3 mV, so th_acquisition is met at tt and ff_hot but not at ss_cold. The staircase steps by at most 0.59 V. The next levers are a faster rising line (follower current during tracking, within the power limit) and less line capacitance.
+The full-scale reversal (-31.5 LSB to +31.5 LSB) still leaves 5.13 mV at ss_cold (6.88 mV before the pedestal compensation), and steps of 0.57 V to 0.59 V left 2 mV to 3.3 mV, so th_acquisition is met at tt and ff_hot but not at ss_cold. The staircase steps by at most 0.59 V. The next levers are a faster rising line (follower current during tracking, within the power limit) and less line capacitance.
