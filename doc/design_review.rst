@@ -175,5 +175,5 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 33
      - adc runs stop with a time step of 1.25e-22 s, a collapse at one event rather than a tolerance limit: ff_hot sample 1 at 334.6 ns in the CI run of the coarse slices (ss_cold sample 1 at 160.17 ns and ff_hot sample 2 at 419.6 ns before), and the ff_hot run without mismatch at 384.6 ns.
      - serious
-     - The nodes saved up to the stops put them on latch clock edges: at ff_hot on ckf as the 20 fine latches fired, and, once the bench ran gear, at tt on ckc as the three coarse latches fired on a nulled input in calibration. No node was out of range and no controller input near its threshold. More Newton iterations did not move the ff_hot stop, and trapezoidal damping only moved it. The bench now runs gear with reltol=1e-4, the tolerance of every other bench, in place of trapezoidal steps with 1e-3 (doc/notes/adc-bench-steps.md). Trapezoidal steps had also read codes that gear did not (ff_hot sample 2: 2 LSB and 11 missing codes against 1 LSB and 1).
+     - The nodes saved up to the stops put them on latch clock edges: at ff_hot on ckf as the 20 fine latches fired, and, once the bench ran gear, at tt on ckc as the three coarse latches fired on a nulled input in calibration. No node was out of range and no controller input near its threshold. More Newton iterations did not move the ff_hot stop, and trapezoidal damping only moved it. The bench now runs gear in place of trapezoidal steps, at reltol=1e-3, and makes a run that still collapses once more at 1e-4, the tolerance of every other bench, printing the tolerance that gave its figures (doc/notes/adc-bench-steps.md). Trapezoidal steps had also read codes that gear did not (ff_hot sample 2: 2 LSB and 11 missing codes against 1 LSB and 1).
      - ancsub:spec:staircase and ancsub:spec:missing_codes give a value in all six mismatch runs

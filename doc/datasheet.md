@@ -8,15 +8,15 @@ A sample period is 5 ns, cut into four phases of about 0.95 ns, with gaps, by th
 
 | Time after the sampling instant | What happens |
 |---|---|
-| before 0 (P1, P1T) | The T/H tracks the input. The swap is open and the fine lines are tied together. The coarse preamplifiers are reset. |
-| 0 (P1T falls) | Sampling instant. The coarse preamplifiers start to amplify, and the fine preamplifiers are reset from here (rstf). |
+| before 0 (P1, P1T) | The T/H tracks the input, from the CLK4X edge that ends the P4 state, with no gap after P4 (1.14 ns at tt, 1.06 ns at ss_cold). The swap is open, and the fine lines float at the last sample's values while the fine latches resolve. The coarse preamplifiers are reset. |
+| 0 (P1T falls) | Sampling instant. The coarse preamplifiers start to amplify, the fine preamplifiers are reset from here (rstf), and the fine lines are tied together until swen. |
 | 0.26 ns (P2 rises) | CKD rises and registers the previous sample's thermometer codes. |
 | 0.39 ns | The coarse latches fire (ckc). |
 | about 0.88 ns | The coarse outputs are valid; the reference MUXes switch about 0.4 ns later. |
 | about 1.06 ns | swen closes the swap, once all three coarse latches have decided and a replica of the sign path has settled. |
 | 3.15 ns | The fine reset ends, after the fine lines have slewed into the 20 signal gates and settled and the references have settled. |
+| about 3.83 ns | P1 rises: the next sample is tracked, 0.06 ns before ckf at tt (fine_window, schematic); this was 4.09 ns before P1 lost its gap after P4. |
 | 3.89 ns (ckf, the CLK4X edge that ends the P4 state, through a slow buffer) | The fine latches fire and regenerate for about 2.35 ns. |
-| 4.09 ns | P1 rises: the next sample is tracked. |
 
 The fine latches stay clocked for about 2.35 ns, so their SR latches hold still through the next CKD edge, but CKD registers their decisions about 1.37 ns after ckf at tt. That is the time a fine latch has to resolve, and the fine latches decide on the smallest inputs (code centres lie only 6 mV from their thresholds). A slice held 1 mV from its trip point at ss_cold had not resolved 0.8 ns after its latch clock (slice bench, hand run, doc/notes/adc-fine-timing.md), so the slice benches read their clocked decisions 1.35 ns after the latch clock. The latch's regeneration time constant has not been measured yet, so the rate of undecided outputs is not known.
 
@@ -67,24 +67,27 @@ The controller registers C and F on the rising edge of CKD. It removes bubbles b
 
 ## Calibration
 
-With CAL high the T/H stops sampling (the clock generator holds its clock P1T low) and ties both hold capacitors to VRCM (ladder tap t33) in every phase, so whatever the input does at start-up never reaches a slice, only the positive line's straight swap switch conducts, the fine lines stay tied, and every reference MUX puts the VRCM follower on both of its outputs. Every slice then sees zero input. The coarse preamplifiers stay in reset through P1 and P2, until the tied lines have settled, and their latches fire with P3, so they amplify for the same time as in conversion. The mismatch of the two signal followers stays in the coarse trims and becomes one uniform offset of the converter. Calibration runs at VRCM, while in conversion the T/H pedestal holds the signal 28 mV to 50 mV lower, so the trims carry about 2 mV of a common-mode term at tt that conversion does not see (doc/notes/th-cal-tie.md).
+With CAL high the T/H stops sampling (the clock generator holds its clock P1T low) and ties both hold capacitors to VRCM (ladder tap t33) in every phase, so whatever the input does at start-up never reaches a slice, only the positive line's straight swap switch conducts, the fine lines stay tied, and every reference MUX puts the VRCM follower on both of its outputs. Every slice then sees zero input. The coarse preamplifiers stay in reset through P1 and P2, until the tied lines have settled, and their latches fire with P3, so they amplify for the same time as in conversion. The mismatch of the two signal followers stays in the coarse trims and becomes one uniform offset of the converter. Calibration runs at VRCM, and in conversion the T/H kicks its hold nodes back up by the pedestal of its switches, so the signal pairs work within 9 mV of that common mode at every corner (-1 mV, +4 mV and -9 mV at tt, ss_cold and ff_hot, th_acquisition, schematic; the pedestal was 32 mV to 54 mV). The trim DAC moves a half unit in calibration, so that the up-and-down end of the search leaves the residual centred on zero rather than up to one step below it (doc/notes/slice-trim-centring.md).
 
 ## Measured so far
 
-All figures are from the schematic and from `signoff sim signoff/ancsub.toml BENCH` on this repository and from the CI run of the same commit (8 mismatch samples a corner for slice_offset, 4 for slice_decision and 2 for adc). The adc figures without mismatch at ss_cold come from the same bench run by hand with signoff's header and netlist for that corner.
+All figures are from the schematic, from a `.ci/run` of a clean clone of commit beac696 with the stock ngspice (8 mismatch samples a corner for slice_offset, 4 for slice_decision and 2 for adc, and one adc run without mismatch at tt), except where a row names a hand run.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Staircase code error, missing codes, no mismatch | 0 LSB, 0 | 2 LSB, 6 | stopped at 384.6 ns (time step too small) | adc |
-| Staircase code error, missing codes, two mismatch samples | 0 and 1 LSB, 0 and 1 | 3 and 3 LSB, 10 and 14 | 2 LSB, 11 (sample 2); sample 1 stopped (time step too small) | adc |
-| VDDA power, ladder current excluded | 11.91 mW | 9.77 mW | 14.10 mW (sample 2) | adc |
-| Coarse trip at ±16 LSB after a full-scale input of the other sign, less the threshold | -1.36 LSB | -0.80 LSB | +0.80 LSB | coarse_step |
-| THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.6 dBc | -66.1 dBc | -61.9 dBc | th_thd |
-| Follower gain | 0.976 | 0.974 | 0.975 | th_thd |
-| Residual offset after trim, worst over 8 seeds | -3.06 mV | +6.69 mV | +3.44 mV | slice_offset |
+| Staircase code error, missing codes, no mismatch | 0 LSB, 0 | 1 LSB, 2 (hand run, before the fine slice's new loads) | 0 LSB, 0 (hand run, same) | adc |
+| Staircase code error, missing codes, two mismatch samples | 0 and 0 LSB, 0 and 0 | 1 LSB, 4 (sample 1) | 1 and 0 LSB, 1 and 0 | adc |
+| VDDA power, ladder current excluded | 11.96 mW | 9.74 mW (sample 1) | 14.28 mW (sample 1) | adc |
+| Coarse trip at ±16 LSB after a full-scale input of the other sign, less the threshold | -0.14 LSB | -0.80 LSB | +0.05 LSB | coarse_step |
+| THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.9 dBc | -64.1 dBc | -66.4 dBc | th_thd |
+| Held error against the source over steps up to full scale, converter's clocks | 1.44 mV | 5.11 mV | 0.23 mV | th_acquisition |
+| Residual offset after trim, worst over 8 seeds | -1.94 mV | -2.31 mV | -2.44 mV | slice_offset |
+| Offset before trim, worst over 8 seeds | -14.5 mV | -12.4 mV | -14.3 mV | slice_offset |
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
-| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 | 0 | fine_window |
-| Swap select settled before the switches conduct | 143 ps | 295 ps | 68 ps | swap_timing |
-| Hold nodes apart with CAL high, full-scale input of alternating sign | 0.126 mV | 0.140 mV | 0.139 mV | cal_hold |
+| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 (hand run; the CI run timed out) | 0 | fine_window |
+| Swap select settled before the switches conduct | 148 ps | 295 ps | 71 ps | swap_timing |
+| Hold nodes apart with CAL high, full-scale input of alternating sign | 0.125 mV | 0.136 mV | 0.136 mV | cal_hold |
 
-The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision. The typical conversion meets them. At ss_cold the fine bank over-reads the magnitude by 1 to 2 LSB near 16 and 31 LSB, at ff_hot two of three runs stop with a time step too small, and at tt one mismatch sample reads one code high at 29.5 LSB; these stand in signoff/pending.
+The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision; the held error, the coarse trip, the swap margin and the calibration hold are the project's own rows. The typical conversion meets them, with mismatch too. At ss_cold the fine lines and references settle after the fine reset ends (the timing budget above) and the T/H still holds a few millivolts of the previous sample after a full-scale step, so the converter misses codes there; these stand in signoff/pending.
+
+The transfer curve of the typical staircase (doc/transfer_tt.png) is written by scripts/transfer_plot.py from the staircase.txt of that CI run's adc run at tt, as `make staircase` writes build/staircase/transfer.png.

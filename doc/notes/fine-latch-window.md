@@ -65,3 +65,18 @@ ckf can therefore come at least 0.39 ns later at ss_cold before a decision fails
 - The first deck was three samples long and decided on sample 2. At ss_cold sample 1, which starts from the operating point, read c2 high at 16 LSB, so b changed in sample 2 and its fine lines and references were still settling. A fourth sample was added in front.
 - The equalizer was first measured from the sampling instant. At ss_cold the equalizer of the sampled period itself turns on only 0.84 ns after its p1 rises, after p1 has fallen, and that edge was taken. Both swen and the equalizer are now measured after the next p1 rises.
 - The ±1 mV resolution is taken from the steady runs because a step could shorten it. With these sizes the stepped runs gave the same times.
+
+## With the longer track phase
+
+p1 later lost the gap after p4, so that the T/H tracks 0.2 ns to 0.27 ns longer (doc/notes/th-acquisition.md). The next track phase then starts at ckf itself, and the equalizer, which followed swen through four inverters, would have tied the fine lines 0.81 ns after ckf at ss_cold, 0.03 ns after a ±1 mV input had resolved. The equalizer now waits for p1 to fall as well (design/swap.sp), so it ties the fine lines only after the sampling instant. The bench then gave, at tt and ss_cold (schematic, `signoff sim signoff/ancsub.toml fine_window --corner C`):
+
+| Figure (ns after ckf) | tt | ss_cold |
+|---|---|---|
+| next p1 rises | -0.058 | -0.027 |
+| swen falls | 0.125 | 0.262 |
+| fine lines move 1 mV | 0.045 | 0.153 |
+| equalizer | 1.341 | 1.449 |
+| ±1 mV resolved | 0.334 | 0.784 |
+| wrong decisions | 0 | 0 |
+
+The fine lines still move before the latch has resolved, through the swap that is closed while the T/H starts tracking, and the decisions stay right for the reason given above. At ff_hot the CI run of commit beac696 gave the equalizer 1.287 ns after ckf against 0.212 ns to resolve, and 0 wrong decisions.
