@@ -121,7 +121,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - After a change of sub-range the fine slices read 3 to 6 codes off, because the reference MUX switched the follower gates through the ladder and the select arrived late.
      - serious
      - A tap follower on every ladder tap, a transmission-gate MUX after it (doc/notes/ref-path.md), a four-gate select driver without break-before-make, and a fine reset that lasts until the swap, the MUX and the fine lines' slew into the signal gates have settled, with the fine latch moved to just before the next track phase (doc/notes/adc-fine-timing.md).
-     - ref_settle bench; ancsub:spec:staircase_tt (the order changes the sub-range at every sample)
+     - ref_settle bench; ancsub:spec:staircase_tt (the order changes the sub-range at every sample); the timing budget at ss_cold in the datasheet, from a hand run of the adc deck with its nodes saved, which is not met (the fine lines and references settle 0.36 ns after the fine reset ends; timing_budget in signoff/pending)
    * - 23
      - At ss_cold the coarse preamplifiers left reset in calibration while the lines were still 0.38 V apart and trimmed their recovery tail.
      - serious
