@@ -24,7 +24,7 @@ The rate is set by the chain from the sampling instant to the fine latch: coarse
 
 ### Timing budget at ss_cold
 
-The slowest corner sets the rate. The table gives the latest time over the 64 staircase samples at which each step of the chain is done at ss_cold (a hand run of the adc bench's deck without mismatch, internal nodes saved, schematic, with p1 without the gap after p4 and before the T/H pedestal compensation, which does not move the edges). Settling is counted to within 1 mV of the value at the fine latch clock.
+The slowest corner sets the rate. The table gives the latest time over the 64 staircase samples at which each step of the chain is done at ss_cold (a hand run of the adc bench's deck without mismatch, internal nodes saved, schematic, with p1 without the gap after p4, before the T/H pedestal compensation, which does not move the edges, and before the fine slice's 6.6 kohm loads). Settling is counted to within 1 mV of the value at the fine latch clock.
 
 | Step | Done at (after the sampling instant) |
 |---|---|
