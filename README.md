@@ -42,7 +42,7 @@ Every figure below is from the schematic (no layout exists yet) and, unless a ro
 
 doc/notes/th-acquisition.md describes the longer track phase and the pedestal compensation, doc/notes/slice-threshold-error.md the fine slice's residual, doc/notes/adc-bench-steps.md the integration method of the adc bench, doc/notes/adc-fine-timing.md the earlier hand runs of the whole converter, and doc/notes/corner-crossings.md the crossings.
 
-That CI run did not finish within the limits. Each adc run took 2067 s to 2459 s of CPU with the stock ngspice, which CI runs, against 417 s to 648 s in hand runs of earlier versions of the same bench with the faster build of ngspice 45 that this machine's sessions use, and that run was stopped after 61 minutes of wall time, with ss_cold sample 2 still running after 59 minutes of CPU and fine_window at ss_cold cut off by its 15-minute time-out (fine_window, coarse_step and th_acquisition now have 45, 30 and 30 minutes). Its CPU time is more than a 2-core machine can give within 120 minutes. The adc bench is the long pole, and it stands in signoff/pending as adc_cpu_time.
+That CI run did not finish within the limits. Each adc run took 2067 s to 2459 s of CPU with the stock ngspice, which CI runs, against 417 s to 648 s in hand runs of earlier versions of the same bench with the faster build of ngspice 45 that this machine's sessions use, and that run was stopped after 61 minutes of wall time, with ss_cold sample 2 still running after 59 minutes of CPU and fine_window at ss_cold cut off by its 15-minute time-out (fine_window, coarse_step and th_acquisition now have 45, 30 and 30 minutes, and adc 110). Its CPU time is more than a 2-core machine can give within 120 minutes. The adc bench is the long pole, and it stands in signoff/pending as adc_cpu_time.
 
 ## Running it
 
