@@ -26,3 +26,7 @@ The cause is not the event-driven time-step control. ngspice lowers trtol from 7
 ## Where that leaves a run
 
 With trapezoidal steps at reltol 1e-3 and trtol 7 the probe above ran at about 6.5 s of CPU a nanosecond, and with gear at about 9 s, both with Sparse. Trapezoidal steps failed in one mismatch run (doc/notes/adc-power-up-start.md), so the bench uses gear, with KLU. One whole run of the present bench at tt (about 440 ns, 67 tap followers, schematic) took 2250 s of CPU, about 5.1 s a nanosecond, against the plan's 15 minutes. On the twelve-sample hand decks of doc/notes/adc-fine-timing.md, with 20 ps steps, gear and trapezoidal steps took the same CPU within 1%, so trapezoidal steps buy nothing here. CI runs the bench seven times (tt, and two mismatch samples at each corner), in parallel on the machine's cores. The bench prints the CPU time of each run as cpu_seconds.
+
+## With gear and the stock ngspice
+
+The bench moved to gear (doc/notes/adc-bench-steps.md), and CI runs the stock ngspice 45, about four times slower than the faster build used for hand runs. In the clean-clone CI run of commit beac696 each adc run took 2067 s to 2459 s of CPU, seven side by side on 8 cores, and a later run of 7efeb48 passed 50 minutes of CPU a run before it was stopped. That is over the 30 minutes asked and beyond what a 2-core machine gives CI in 120 minutes. Cause: gear costs about a third more than trapezoidal steps on this deck (60 ns hand runs: 115 s against 85 s), on top of the stock build. Fix: not found yet; the bench's time-out is 110 minutes so that a run still gives its figures, and adc_cpu_time stands in signoff/pending.

@@ -4,7 +4,7 @@ The fine latch clock ckf rises shortly before the next p1, 0.14 ns to 0.28 ns be
 
 ## Testbench
 
-benches/fine_window/run.py builds the converter's front end around one fine slice and runs it in one interactive ngspice session, like benches/coarse_step:
+The fine_window bench (benches/fine_window/run.py) is the converter's front end around one fine slice, simulated in one interactive ngspice session as coarse_step is:
 
 | Part | In the deck |
 |---|---|
