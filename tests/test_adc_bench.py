@@ -87,11 +87,18 @@ def test_pwl_steps_fall_between_samples():
 def test_a_collapsed_time_step_is_found():
     log = "Note: foo\ndoAnalyses: TRAN:  Timestep too small; time = 5.26174e-08, timestep = 1.25e-22: cause unrecorded.\n"
     assert "5.26174e-08" in adc.collapsed(log)
+    assert "op failed" in adc.collapsed("Note: Transient op started\nError: Transient op failed, timestep too small\n")
     assert adc.collapsed("Error: incomplete or empty netlist\n") is None
     assert adc.collapsed("") is None
 
 
-def test_the_retry_tolerance_is_tighter():
-    assert len(adc.RELTOLS) == 2 and adc.RELTOLS[1] < adc.RELTOLS[0]
-    deck = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, adc.RELTOLS[1])
-    assert ".options reltol=0.0001" in deck
+def test_each_retry_is_tighter():
+    reltols = [reltol for reltol, _ in adc.TOLERANCES]
+    trtols = [trtol for _, trtol in adc.TOLERANCES]
+    assert reltols == sorted(reltols, reverse=True) and len(set(reltols)) == len(reltols)
+    assert trtols == sorted(trtols, reverse=True)
+    assert adc.TOLERANCES[-1] == (1e-4, 7)
+    deck = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, *adc.TOLERANCES[-1])
+    assert ".options reltol=0.0001" in deck and "set xtrtol=7" in deck
+    first = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, *adc.TOLERANCES[0])
+    assert ".options reltol=0.002" in first and "set xtrtol=14" in first

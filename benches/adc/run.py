@@ -40,7 +40,10 @@ FIRST_STAIR_SAMPLE = 22
 STEP_AFTER_SAMPLE = 1.5e-9
 STEP_EDGE = 0.1e-9
 SAMPLE_TOLERANCE = 0.8e-9
-RELTOLS = (1e-3, 1e-4)
+# (reltol, trtol) of each try, the fastest first; a run whose time step
+# collapses or whose operating point fails is made again with the next
+# (doc/notes/adc-cpu-time.md)
+TOLERANCES = ((2e-3, 14), (1e-3, 7), (1e-4, 7))
 WAVES = ["ckd", "cal", "xdut.p1", *[f"code{bit}" for bit in range(6)]]
 
 
@@ -96,7 +99,7 @@ def pwl(points, sign):
     return " ".join(f"{time:.5e} {INPUT_CM + sign * value / 2:.6f}" for time, value in points)
 
 
-def deck(env, points, stop, start, reltol):
+def deck(env, points, stop, start, reltol, trtol):
     outputs = ["c0", "c1", "c2"] + [f"f{k}" for k in range(20)]
     logic_in = " ".join(f"d_{name}" for name in outputs) + " d_ckd d_resetn"
     codes = " ".join(f"code{bit}" for bit in range(6))
@@ -125,6 +128,11 @@ def deck(env, points, stop, start, reltol):
         "vrefn vrefn 0 0.00375",
         "vbiassrc biassrc 0 {vdd}",
         "ibias biassrc ibias 20u",
+        "* The reference current cannot lift its pin above its supply. Without this",
+        "* the operating point at ss_cold, seed 2, drove ibias to hundreds of kV in",
+        "* gmin stepping and failed at reltol 1e-3.",
+        "dcomply ibias biassrc dcomply",
+        ".model dcomply d(is=1e-15)",
         "",
         "* 800 MHz clock and the input, each through 50 ohm",
         f"vclock clocksrc 0 pulse(0 {{vddd}} {CLOCK_DELAY:.3e} 50p 50p 0.575n 1.25n)",
@@ -166,8 +174,8 @@ def deck(env, points, stop, start, reltol):
         "",
         ".control",
         "* ngspice lowers trtol to 1 for any XSPICE element, which doubles the steps;",
-        "* this puts back the default that every other bench runs with.",
-        "set xtrtol=7",
+        "* xtrtol sets it back, to the default or to the looser value of a first try.",
+        f"set xtrtol={trtol:g}",
         f"save {' '.join(WAVES)} {' '.join(TRIMS)} i(vdda) i(vddd)",
         f"tran 100p {stop:.5e}",
         f"meas tran idda avg i(vdda) from={start:.5e} to={stop:.5e}",
@@ -248,16 +256,16 @@ def main():
     stop = last + 2.6 * PERIOD
     points = input_points(codes, args.search_input)
     # The time step can collapse where latches fire on a nulled input
-    # (doc/notes/adc-bench-steps.md); such a run is made once more at the slice
-    # benches' tolerance, and a second collapse fails the bench.
-    for reltol in RELTOLS:
-        Path(folder, "adc.sp").write_text(deck(env, points, stop, first, reltol))
+    # (doc/notes/adc-bench-steps.md); such a run is made again with the next
+    # tolerances, and a collapse at the slice benches' own tolerance fails the bench.
+    for reltol, trtol in TOLERANCES:
+        Path(folder, "adc.sp").write_text(deck(env, points, stop, first, reltol, trtol))
         with open(Path(folder, "adc.log"), "w") as output:
             done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         log = Path(folder, "adc.log").read_text()
         if not (done.returncode and collapsed(log)):
             break
-        print(f"time step collapsed with reltol={reltol:g}: {collapsed(log)}")
+        print(f"time step collapsed with reltol={reltol:g} trtol={trtol:g}: {collapsed(log)}")
     if done.returncode:
         fail(f"ngspice exited with {done.returncode}; see adc.log")
 
@@ -284,6 +292,7 @@ def main():
     fine_median = float(np.median(found[3:]))
     print(f"coarse_trim_gap_codes = {max(abs(code - fine_median) for code in found[:3]):.1f}")
     print(f"reltol = {reltol:g}")
+    print(f"trtol = {trtol:g}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

@@ -30,3 +30,24 @@ With trapezoidal steps at reltol 1e-3 and trtol 7 the probe above ran at about 6
 ## With gear and the stock ngspice
 
 The bench moved to gear (doc/notes/adc-bench-steps.md), and CI runs the stock ngspice 45, about four times slower than the faster build used for hand runs. In the clean-clone CI run of commit beac696 each adc run took 2067 s to 2459 s of CPU, seven side by side on 8 cores, and a later run of 7efeb48 passed 50 minutes of CPU a run before it was stopped. That is over the 30 minutes asked and beyond what a 2-core machine gives CI in 120 minutes. Cause: gear costs about a third more than trapezoidal steps on this deck (60 ns hand runs: 115 s against 85 s), on top of the stock build. Fix: not found yet; the bench's time-out is 110 minutes so that a run still gives its figures, and adc_cpu_time stands in signoff/pending.
+
+## Looser first try
+
+The ngspice 45 on this machine and in CI is one build, the slower of the two. Cut at 40 ns, the adc deck at tt without mismatch (schematic, KLU, one thread, run by hand side by side with other work) took the following CPU time.
+
+| Integration and tolerances | Time points | Newton iterations | CPU |
+|---|---|---|---|
+| gear, reltol 1e-3, trtol 7 (the bench until now) | 2369 | 10072 | 262 s |
+| gear, reltol 1e-3, trtol 14 | 1767 | 8379 | 207 s |
+| gear, reltol 1e-3, trtol 25 | 1375 | 7175 | 169 s |
+| gear, reltol 2e-3, trtol 7 | 1766 | 8209 | 202 s |
+| gear, reltol 2e-3, trtol 14 | 1243 | 6373 | 145 s |
+| gear, reltol 2e-3, trtol 25 | 1062 | 6102 | 148 s |
+| gear, reltol 1e-3, vntol 1e-5, abstol 1e-10 | 2371 | 9915 | 222 s |
+| trapezoidal, reltol 1e-3, trtol 7 | 1505 | 7209 | 191 s |
+| trapezoidal, reltol 1e-3, trtol 14 | 1178 | 6090 | 154 s |
+| gear, reltol 1e-3, chgtol 1e-13, abstol 1e-10 | stopped at 2.9 ns, time step too small | | |
+
+A profile of the same deck put about 55 % of the CPU time into the PSP model's evaluation and another 6 % into loading its matrix entries, so the cost follows the number of Newton iterations almost exactly.
+
+The bench now tries gear with reltol 2e-3 and trtol 14 first. A whole run at ss_cold without mismatch gave the same 23 trim codes as the earlier tolerances, 2 LSB against 2 LSB, 4 missing codes against 3 and VDDA power within 0.1 %, in 1565 s of CPU against 2337 s, both beside six other simulations (hand run of the bench's deck, and the adc bench through `signoff sim`, schematic). The conversions that came out differently sat on a threshold in both runs, where the design still over-reads by about one LSB at that corner. The same tolerances stopped once with a time step too small, at 42.5 ns in calibration at tt, and a second run of that deck with internal nodes saved from 41.5 ns ran through, so the stop depends on the exact step sequence. A run that stops, or whose operating point fails, is therefore made again with reltol 1e-3 and trtol 7, and then with reltol 1e-4, the slice benches' tolerance. The bench prints both tolerances of the run that gave its figures (`reltol`, `trtol`).
