@@ -51,3 +51,7 @@ The ngspice 45 on this machine and in CI is one build, the slower of the two. Cu
 A profile of the same deck put about 55 % of the CPU time into the PSP model's evaluation and another 6 % into loading its matrix entries, so the cost follows the number of Newton iterations almost exactly.
 
 The bench now tries gear with reltol 2e-3 and trtol 14 first. A whole run at ss_cold without mismatch gave the same 23 trim codes as the earlier tolerances, 2 LSB against 2 LSB, 4 missing codes against 3 and VDDA power within 0.1 %, in 1565 s of CPU against 2337 s, both beside six other simulations (hand run of the bench's deck, and the adc bench through `signoff sim`, schematic). The conversions that came out differently sat on a threshold in both runs, where the design still over-reads by about one LSB at that corner. The same tolerances stopped once with a time step too small, at 42.5 ns in calibration at tt, and a second run of that deck with internal nodes saved from 41.5 ns ran through, so the stop depends on the exact step sequence. A run that stops, or whose operating point fails, is therefore made again with reltol 1e-3 and trtol 7, and then with reltol 1e-4, the slice benches' tolerance. The bench prints both tolerances of the run that gave its figures (`reltol`, `trtol`).
+
+## The operating point at ss_cold, seed 2
+
+In the run above the first try of ss_cold mismatch sample 2 did not get past its operating point: gmin and source stepping failed at reltol 1e-3, and the bench went straight to reltol 1e-4, which then ran for more than 70 minutes of CPU. The last node voltages put ibias at about 250 kV. The bench fed the bias cell from an ideal 20 µA source, and while the diode device was still off in gmin stepping nothing limited that node. A diode from ibias to the source's supply (is = 1e-15 A, reverse biased by about 0.6 V in operation) stands for the compliance of a real reference. With it the same operating point converged in dynamic gmin stepping at reltol 2e-3 (hand run of the bench's deck to 3 ns). The slice benches' deck (scripts/slicesim.py) got the same diode, because one of the 30-seed sweep's runs stopped at ibias too (doc/notes/offset-sweep.md).
