@@ -33,10 +33,12 @@ test: all
 	status=0; signoff run signoff/ancsub.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# Raw offset and trim step of the fine slice over 30 mismatch samples a corner,
-# outside CI (about 90 CPU-minutes)
+# Raw offset, trim step and gain error of the fine slice over 30 mismatch samples
+# a corner, outside CI (about 80 CPU-minutes)
+JOBS ?= 2
+
 offset-sweep: all
-	signoff sim signoff/ancsub.toml slice_offset --corner tt,ss_cold,ff_hot --samples 30 --out build/offset_sweep
+	signoff sim signoff/ancsub.toml slice_offset --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/offset_sweep
 	python3 scripts/offset_sweep.py build/offset_sweep/spec/slice_offset
 
 # Each block's shortest bench once at the corner crossings, outside CI. The
@@ -52,7 +54,13 @@ crossings:
 	signoff sim crossings/crossings.toml $(CROSSING_SLICES) --samples 2 -j 3 --out build/crossings/slices || status=$$?; \
 	exit $$status
 
+# VDDA current of each block group over the staircase at tt, without mismatch,
+# outside CI (about 30 CPU-minutes); figures in doc/notes/power-split.md
+power-split:
+	signoff validate power/power.toml
+	signoff sim power/power.toml power_split --corner tt --samples 0 --out build/power_split
+
 clean:
 	rm -rf build/*.vvp
 
-.PHONY: all build setup staircase test offset-sweep crossings clean
+.PHONY: all build setup staircase test offset-sweep crossings power-split clean

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Raw offset and trim step of a slice_offset sweep, one line a corner."""
+"""Raw offset, trim step and gain error of a slice_offset sweep, one line a corner."""
 
 import argparse
 import math
@@ -8,7 +8,10 @@ import sys
 from pathlib import Path
 
 STEPS_EACH_WAY = 32
-FIGURES = ("raw_error_0_mv", "raw_offset_mv", "residual_offset_mv", "dac_step_mv", "trim_code")
+LSB_MV = 12.5
+GAIN_THRESHOLD_LSB = 33
+FIGURES = ("raw_error_0_mv", "residual_error_0_mv", "residual_error_33_mv", "raw_offset_mv", "residual_offset_mv",
+           "dac_step_mv", "trim_code")
 
 
 def parse(text):
@@ -25,14 +28,25 @@ def parse(text):
     return found
 
 
+def gain_error_percent(run):
+    """Signal-to-reference gain error of one run, from the slope of the trimmed residual
+    between 0 LSB and 33 LSB. Positive when the reference path has the higher gain."""
+    slope = (run["residual_error_33_mv"] - run["residual_error_0_mv"]) / (GAIN_THRESHOLD_LSB * LSB_MV)
+    return 100 * slope
+
+
 def summary(runs):
-    """rms raw error at 0 LSB, worst raw offset and residual, least trim step, and the
-    trim range of the least step over that rms, from a list of parsed runs."""
+    """rms raw error at 0 LSB, worst raw offset and residual, least trim step, the
+    trim range of the least step over that rms, and the rms gain error with three
+    times it, from a list of parsed runs. Both rms are taken about zero, so a
+    systematic part counts as well."""
     if len(runs) < 2:
         raise ValueError("a sweep needs two runs or more")
     raw = [run["raw_error_0_mv"] for run in runs]
     rms = math.sqrt(sum(value * value for value in raw) / len(raw))
     least_step = min(run["dac_step_mv"] for run in runs)
+    gains = [gain_error_percent(run) for run in runs]
+    gain_rms = math.sqrt(sum(value * value for value in gains) / len(gains))
     return {
         "runs": len(runs),
         "raw_rms_mv": rms,
@@ -42,6 +56,8 @@ def summary(runs):
         "step_mean_mv": sum(run["dac_step_mv"] for run in runs) / len(runs),
         "railed": sum(run["trim_code"] in (0, 63) for run in runs),
         "range_sigma": STEPS_EACH_WAY * least_step / rms if rms else math.inf,
+        "gain_rms_percent": gain_rms,
+        "gain_3sigma_percent": 3 * gain_rms,
     }
 
 
@@ -50,23 +66,26 @@ def main():
     parser.add_argument("folder", help="the spec/slice_offset folder of a signoff sim run")
     args = parser.parse_args()
     corners = {}
-    for log in sorted(Path(args.folder).glob("*_sample_*/command.log")):
-        corner = log.parent.name.rsplit("_sample_", 1)[0]
+    for folder in sorted(Path(args.folder).glob("*_sample_*")):
+        log = folder / "command.log"
+        corner = folder.name.rsplit("_sample_", 1)[0]
         try:
             corners.setdefault(corner, []).append(parse(log.read_text()))
-        except ValueError as problem:
+        except (OSError, ValueError) as problem:
             sys.exit(f"offset_sweep: {log}: {problem}")
     if not corners:
         sys.exit(f"offset_sweep: no slice_offset runs under {args.folder}")
-    print("| Corner | Runs | Raw error at 0 LSB, rms | Worst raw offset | Worst residual | Trim step, mean (least) | Trim range over the rms | Railed trims |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| Corner | Runs | Raw error at 0 LSB, rms | Worst raw offset | Worst residual | Trim step, mean (least) | "
+          "Trim range over the rms | Railed trims | Gain error, rms | Gain error, 3 sigma |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for corner, runs in corners.items():
         try:
             s = summary(runs)
         except ValueError as problem:
             sys.exit(f"offset_sweep: {corner}: {problem}")
         print(f"| {corner} | {s['runs']} | {s['raw_rms_mv']:.2f} mV | {s['raw_worst_mv']:+.2f} mV | {s['residual_worst_mv']:+.2f} mV | "
-              f"{s['step_mean_mv']:.3f} mV ({s['step_least_mv']:.3f} mV) | {s['range_sigma']:.1f} sigma | {s['railed']} |")
+              f"{s['step_mean_mv']:.3f} mV ({s['step_least_mv']:.3f} mV) | {s['range_sigma']:.1f} sigma | {s['railed']} | "
+              f"{s['gain_rms_percent']:.3f} % | {s['gain_3sigma_percent']:.3f} % |")
 
 
 if __name__ == "__main__":

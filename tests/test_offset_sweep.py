@@ -1,11 +1,17 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-from offset_sweep import parse, summary
+from offset_sweep import gain_error_percent, parse, summary
 
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "offset_sweep.py"
 LOG = """raw_error_0_mv = {raw}
-residual_error_0_mv = 0.1
+residual_error_0_mv = {at0}
+raw_error_33_mv = {raw}
+residual_error_33_mv = {at33}
 trim_code = {code}
 dac_step_mv = {step}
 raw_offset_mv = {worst}
@@ -13,19 +19,36 @@ residual_offset_mv = {residual}
 """
 
 
-def run(raw, step=1.0, code=32, worst=None, residual=0.5):
-    return parse(LOG.format(raw=raw, step=step, code=code, worst=raw if worst is None else worst, residual=residual))
+def log(raw, step=1.0, code=32, worst=None, residual=0.5, at0=0.1, at33=0.1):
+    return LOG.format(raw=raw, step=step, code=code, worst=raw if worst is None else worst, residual=residual,
+                      at0=at0, at33=at33)
+
+
+def run(*args, **kwargs):
+    return parse(log(*args, **kwargs))
 
 
 def test_parse_reads_every_figure():
-    found = run(-8.5, step=1.16, code=40, worst=-12.0, residual=-1.5)
-    assert found == {"raw_error_0_mv": -8.5, "raw_offset_mv": -12.0, "residual_offset_mv": -1.5, "dac_step_mv": 1.16, "trim_code": 40}
+    found = run(-8.5, step=1.16, code=40, worst=-12.0, residual=-1.5, at0=-0.3, at33=-1.5)
+    assert found == {"raw_error_0_mv": -8.5, "residual_error_0_mv": -0.3, "residual_error_33_mv": -1.5,
+                     "raw_offset_mv": -12.0, "residual_offset_mv": -1.5, "dac_step_mv": 1.16, "trim_code": 40}
 
 
-@pytest.mark.parametrize("text", ["", "raw_error_0_mv = 3\n", LOG.format(raw="nan", step=1, code=32, worst=1, residual=0)])
+@pytest.mark.parametrize("text", ["", "raw_error_0_mv = 3\n", log(raw="nan")])
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(ValueError):
         parse(text)
+
+
+@pytest.mark.parametrize("line", ["residual_error_0_mv", "residual_error_33_mv"])
+@pytest.mark.parametrize("bad", [None, "inf", "-1.2x", ""])
+def test_missing_or_garbled_residual_fails(line, bad):
+    lines = log(1.0).splitlines()
+    kept = [text for text in lines if not text.startswith(line + " ")]
+    if bad is not None:
+        kept.append(f"{line} = {bad}")
+    with pytest.raises(ValueError):
+        parse("\n".join(kept) + "\n")
 
 
 def test_known_rms_and_range():
@@ -33,6 +56,18 @@ def test_known_rms_and_range():
     assert s["raw_rms_mv"] == pytest.approx(math.sqrt(50))
     assert s["step_least_mv"] == pytest.approx(0.5)
     assert s["range_sigma"] == pytest.approx(32 * 0.5 / math.sqrt(50))
+
+
+@pytest.mark.parametrize("at0, at33, percent", [(0.0, 1.2375, 0.3), (0.0, -1.2375, -0.3), (-0.5, 0.7375, 0.3),
+                                                (1.0, 1.0, 0.0)])
+def test_known_gain_error(at0, at33, percent):
+    assert gain_error_percent(run(1.0, at0=at0, at33=at33)) == pytest.approx(percent, abs=1e-9)
+
+
+def test_known_gain_rms_and_three_sigma():
+    s = summary([run(1.0, at0=0.0, at33=1.2375), run(1.0, at0=0.2, at33=-0.2125)])
+    assert s["gain_rms_percent"] == pytest.approx(math.sqrt((0.3**2 + 0.1**2) / 2))
+    assert s["gain_3sigma_percent"] == pytest.approx(3 * math.sqrt((0.3**2 + 0.1**2) / 2))
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -50,3 +85,25 @@ def test_railed_trims_are_counted():
 def test_one_run_is_no_sweep():
     with pytest.raises(ValueError):
         summary([run(1.0)])
+
+
+def sweep(folder):
+    return subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+
+
+def test_table_has_the_gain_columns(tmp_path):
+    for sample, at33 in ((1, 1.2375), (2, -1.2375)):
+        (tmp_path / f"tt_sample_{sample}").mkdir()
+        (tmp_path / f"tt_sample_{sample}" / "command.log").write_text(log(5.0, at0=0.0, at33=at33))
+    result = sweep(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1].endswith("| 0.300 % | 0.900 % |")
+
+
+def test_sample_without_its_log_fails(tmp_path):
+    (tmp_path / "tt_sample_1").mkdir()
+    (tmp_path / "tt_sample_1" / "command.log").write_text(log(5.0))
+    (tmp_path / "tt_sample_2").mkdir()
+    result = sweep(tmp_path)
+    assert result.returncode != 0
+    assert "tt_sample_2" in result.stderr
