@@ -90,4 +90,22 @@ All figures are from the schematic, from a `.ci/run` of a clean clone of commit 
 
 The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision; the held error, the coarse trip, the swap margin and the calibration hold are the project's own rows. The typical conversion meets them, with mismatch too. At ss_cold the fine lines and references settle after the fine reset ends (the timing budget above) and the T/H still holds a few millivolts of the previous sample after a full-scale step, so the converter misses codes there; these stand in signoff/pending.
 
+### Power by block
+
+VDDA current at tt over the 64 samples of the staircase, in which the sub-range changes every sample (`make power-split`, bench power_split, schematic without mismatch, design of commit 7116cd7, doc/notes/power-split.md). The ladder current from VREFP and VREFN, the 20 µA into IBIAS and the clock generator's 0.80 mW on VDDD are not included.
+
+| Block | Current | Power at 1.2 V |
+|---|---|---|
+| Fine slices (20) | 4.38 mA | 5.26 mW |
+| Tap followers (67) | 2.47 mA | 2.96 mW |
+| Signal followers (2) | 1.18 mA | 1.41 mW |
+| Coarse slices (3) | 1.08 mA | 1.30 mW |
+| Fine select driver | 0.47 mA | 0.56 mW |
+| Swap | 0.18 mA | 0.22 mW |
+| T/H with bootstraps | 0.17 mA | 0.20 mW |
+| Swap enable and bias | 0.06 mA | 0.07 mW |
+| Total | 9.98 mA | 11.98 mW |
+
+The fine select driver's current charges the reference MUX select lines and flows only when the sub-range changes, so an input that stays within one sub-range draws about 9.5 mA (11.4 mW). The staircase is the worst case for it.
+
 The transfer curve of the typical staircase (doc/transfer_tt.png) is written by scripts/transfer_plot.py from the staircase.txt of that CI run's adc run at tt, as `make staircase` writes build/staircase/transfer.png.
