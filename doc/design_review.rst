@@ -85,7 +85,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 15
      - The raw offset was about 14 mV rms at tt and 17 mV at ss_cold, because stage 1 gained 0.6 and the clocked decision saw about 60% of that, so the ±32-step trim covered only about 1.7 sigma at ss_cold.
      - serious
-     - Partly. With the fine stage-1 loads at 6.6 kohm the raw error at 0 LSB is 8.4 mV, 7.9 mV and 8.3 mV rms at tt, ss_cold and ff_hot over 8 seeds (slice_offset, schematic), at the plan's 8 mV, and the trim reaches about ±32 steps of 1.19 mV, 0.96 mV and 1.34 mV, 4.5, 3.9 and 5.2 times that rms. The recorded 30-seed sweep a corner, which would make these figures firm, is not done yet.
+     - Partly. With the fine stage-1 loads at 6.6 kohm the raw error at 0 LSB is 8.4 mV, 7.9 mV and 8.3 mV rms at tt, ss_cold and ff_hot over 8 seeds (slice_offset, schematic), at the plan's 8 mV, and the trim reaches about ±32 steps of 1.19 mV, 0.96 mV and 1.34 mV, 4.5, 3.9 and 5.2 times that rms. The recorded 30-seed sweep a corner (make offset-sweep, doc/notes/offset-sweep.md) does not confirm them: over 30 seeds the raw error at 0 LSB is 12.8 mV, 11.7 mV and 14.3 mV rms, and the trim range 2.6, 2.2 and 2.7 sigma, so the case is still open.
      - ancsub:spec:staircase and ancsub:spec:missing_codes with mismatch (the adc bench prints railed_trims); offset_sweep (pending)
    * - 16
      - The residual grew with the threshold, -3.31 mV at 33 LSB against -1.06 mV at 0 LSB (ss_cold, seed 1), from a current difference between the stage-1 signal and reference pairs.
@@ -175,5 +175,5 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 33
      - adc runs stop with a time step of 1.25e-22 s, a collapse at one event rather than a tolerance limit: ff_hot sample 1 at 334.6 ns in the CI run of the coarse slices (ss_cold sample 1 at 160.17 ns and ff_hot sample 2 at 419.6 ns before), and the ff_hot run without mismatch at 384.6 ns.
      - serious
-     - The nodes saved up to the stops put them on latch clock edges: at ff_hot on ckf as the 20 fine latches fired, and, once the bench ran gear, at tt on ckc as the three coarse latches fired on a nulled input in calibration. No node was out of range and no controller input near its threshold. More Newton iterations did not move the ff_hot stop, and trapezoidal damping only moved it. The bench now runs gear in place of trapezoidal steps, at reltol=1e-3, and makes a run that still collapses once more at 1e-4, the tolerance of every other bench, printing the tolerance that gave its figures (doc/notes/adc-bench-steps.md). Trapezoidal steps had also read codes that gear did not (ff_hot sample 2: 2 LSB and 11 missing codes against 1 LSB and 1).
+     - The nodes saved up to the stops put them on latch clock edges: at ff_hot on ckf as the 20 fine latches fired, and, once the bench ran gear, at tt on ckc as the three coarse latches fired on a nulled input in calibration. No node was out of range and no controller input near its threshold. More Newton iterations did not move the ff_hot stop, and trapezoidal damping only moved it. The bench now runs gear in place of trapezoidal steps, at reltol=1e-3, and makes a run that still collapses once more at a tighter tolerance, printing the tolerances that gave its figures (doc/notes/adc-bench-steps.md). The first try is now reltol 2e-3 with trtol 14 for CPU time, then reltol 1e-3 and 1e-4, and a diode on the bias current's pin lets the operating point of ss_cold sample 2 converge, which had failed at reltol 1e-3 (doc/notes/adc-cpu-time.md). Trapezoidal steps had also read codes that gear did not (ff_hot sample 2: 2 LSB and 11 missing codes against 1 LSB and 1).
      - ancsub:spec:staircase and ancsub:spec:missing_codes give a value in all six mismatch runs
