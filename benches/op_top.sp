@@ -20,13 +20,11 @@ xtapp tapp ftapp vbp vdda 0 follower m=1
 xtapn tapn ftapn vbp vdda 0 follower m=1
 xtapc vrcm fvrcm vbp vdda 0 follower m=1
 
-* b = 1 selects the tap1 pair, the top one: both coarse latches decided low
-vc0p c0p 0 0
-vc0n c0n 0 {vdd}
-vc2p c2p 0 0
-vc2n c2n 0 {vdd}
+* b = 1 selects the tap1 pair, the top one
+vc0 c0 0 0
+vc2 c2 0 0
 vcal cal 0 0
-xselect c0p c0n c2p c2n cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
+xselect c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
 xmux fvrcm fvrcm ftapp ftapn fvrcm sel0 sel0b sel1 sel1b selc selcb rp rn vdda 0 refmux
 
 * test currents for the switch resistances, off in the first operating point

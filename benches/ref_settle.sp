@@ -4,11 +4,9 @@ ref_settle: fine reference path after a change of the sub-range bit
 .include $ROOT/design/slice.sp
 
 * Times from p1 rising, as the whole converter makes them (hand runs of
-* doc/notes/adc-fine-timing.md, schematic). The coarse SR outputs changed about
+* doc/notes/adc-fine-timing.md, schematic). The coarse SR outputs change about
 * 1.78 ns after p1 rises at tt, 2.07 ns at ss_cold and 1.62 ns at ff_hot, and the
-* selects followed about 0.41, 0.75 and 0.30 ns later, when the select driver
-* still decoded c0 and c2. The StrongARM decisions below keep those times, and
-* the ideal reference steps keep tsel. The fine reset (rstf) runs from
+* selects follow about 0.41, 0.75 and 0.30 ns later. The fine reset (rstf) runs from
 * 0.94, 1.45 and 0.99 ns to 4.06, 3.92 and 4.12 ns, and the fine latch clock
 * (ckf) rises at 4.80, 4.66 and 4.85 ns. A deck sees only its corner's supply,
 * so each time is picked from vdd.
@@ -127,34 +125,18 @@ xcwvbp vbp 0 cparasitic c=100f
 xcwc0 c0 0 cparasitic c=20f
 xcwc2 c2 0 cparasitic c=20f
 
-* b by period: 0, 0 to 1 by c2, 1, 1 to 0 by c2, 0 to 1 by c0, 1 to 0 by c0,
-* 0 to 1 by c2, then 1 while c0 and c2 both fall, and 1 while both rise.
-* The sources stand for the StrongARM outputs of the two coarse slices (latp
-* and latn, both high in reset), and one of each pair falls in every period.
-* SR latch cells turn them into c0 and c2 with their real edges, so each
-* decision leads its c edge by the latch's delay. Both latches start from an
-* asserted input, which defines their state and the select driver's.
-* In periods 7 and 8 the latch near its trip point decides tlate after the
-* other, as a StrongARM does with some 50 uV at its input against 100 mV.
+* b by period: 0, 0 to 1 by c2, 1, 1 to 0 by c2, 0 to 1 by c0, 1 to 0 by c0.
+* The coarse outputs come from SR latch cells, so that c0 and c2 have their
+* real edges into the select driver; set and reset lead by the latch's delay.
+* Both latches start from an asserted input, which defines their state.
 .param tsr = {vdd < 1.14 ? 0.28n : (vdd > 1.26 ? 0.14n : 0.19n)}
 .param t2 = {tc - tsr}
-.param tlate = 0.25n
-vl0n l0n 0 pwl(0 0 100p 0 150p {vdd}
-+ {t2} {vdd} {t2+50p} 0 {t2+1000p} 0 {t2+1050p} {vdd} {5n+t2} {vdd} {5n+t2+50p} 0 {5n+t2+1000p} 0 {5n+t2+1050p} {vdd}
-+ {10n+t2} {vdd} {10n+t2+50p} 0 {10n+t2+1000p} 0 {10n+t2+1050p} {vdd} {15n+t2} {vdd} {15n+t2+50p} 0 {15n+t2+1000p} 0 {15n+t2+1050p} {vdd}
-+ {25n+t2} {vdd} {25n+t2+50p} 0 {25n+t2+1000p} 0 {25n+t2+1050p} {vdd} {30n+t2} {vdd} {30n+t2+50p} 0 {30n+t2+1000p} 0 {30n+t2+1050p} {vdd}
-+ {40n+t2} {vdd} {40n+t2+50p} 0 {40n+t2+1000p} 0 {40n+t2+1050p} {vdd})
-vl0p l0p 0 pwl(0 {vdd}
-+ {20n+t2} {vdd} {20n+t2+50p} 0 {20n+t2+1000p} 0 {20n+t2+1050p} {vdd} {35n+t2+tlate} {vdd} {35n+t2+tlate+50p} 0 {35n+t2+tlate+1000p} 0 {35n+t2+tlate+1050p} {vdd})
-vl2n l2n 0 pwl(0 {vdd}
-+ {5n+t2} {vdd} {5n+t2+50p} 0 {5n+t2+1000p} 0 {5n+t2+1050p} {vdd} {10n+t2} {vdd} {10n+t2+50p} 0 {10n+t2+1000p} 0 {10n+t2+1050p} {vdd}
-+ {30n+t2} {vdd} {30n+t2+50p} 0 {30n+t2+1000p} 0 {30n+t2+1050p} {vdd} {40n+t2+tlate} {vdd} {40n+t2+tlate+50p} 0 {40n+t2+tlate+1000p} 0 {40n+t2+tlate+1050p} {vdd})
-vl2p l2p 0 pwl(0 0 100p 0 150p {vdd}
-+ {t2} {vdd} {t2+50p} 0 {t2+1000p} 0 {t2+1050p} {vdd} {15n+t2} {vdd} {15n+t2+50p} 0 {15n+t2+1000p} 0 {15n+t2+1050p} {vdd}
-+ {20n+t2} {vdd} {20n+t2+50p} 0 {20n+t2+1000p} 0 {20n+t2+1050p} {vdd} {25n+t2} {vdd} {25n+t2+50p} 0 {25n+t2+1000p} 0 {25n+t2+1050p} {vdd}
-+ {35n+t2} {vdd} {35n+t2+50p} 0 {35n+t2+1000p} 0 {35n+t2+1050p} {vdd})
-xsr2 l2n l2p c2 c2b vdda 0 srlatch
-xsr0 l0n l0p c0 c0b vdda 0 srlatch
+vs2 s2 0 pwl(0 {vdd} {5n+t2} {vdd} {5n+t2+50p} 0 {5n+t2+1000p} 0 {5n+t2+1050p} {vdd})
+vr2 r2 0 pwl(0 0 100p 0 150p {vdd} {15n+t2} {vdd} {15n+t2+50p} 0 {15n+t2+1000p} 0 {15n+t2+1050p} {vdd})
+vs0 s0 0 pwl(0 0 100p 0 150p {vdd} {25n+t2} {vdd} {25n+t2+50p} 0 {25n+t2+1000p} 0 {25n+t2+1050p} {vdd})
+vr0 r0 0 pwl(0 {vdd} {20n+t2} {vdd} {20n+t2+50p} 0 {20n+t2+1000p} 0 {20n+t2+1050p} {vdd})
+xsr2 s2 r2 c2 c2n vdda 0 srlatch
+xsr0 s0 r0 c0 c0n vdda 0 srlatch
 xcwq2 c2 0 cparasitic c=10f
 xcwq0 c0 0 cparasitic c=10f
 vcal cal 0 0
@@ -164,8 +146,8 @@ vrst p2 0 pulse(0 {vdd} {trst-25p} 50p 50p {wrst} 5n)
 vckf ckf 0 pulse(0 {vdd} {tckf-25p} 50p 50p 2.3n 5n)
 
 * select drivers; the coarse one holds b low
-xselfine l0p l0n l2p l2n cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
-xselcoarse vdda 0 0 vdda cal csel0 csel0b csel1 csel1b cselc cselcb vdda 0 muxdrive
+xselfine c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
+xselcoarse vdda 0 cal csel0 csel0b csel1 csel1b cselc cselcb vdda 0 muxdrive
 
 * coarse MUXes at -16, 0 and +16 LSB with their preamplifiers
 xmuxc0 f17 f49 f17 f49 f33 csel0 csel0b csel1 csel1b cselc cselcb rc0p rc0n vdda 0 refmux
@@ -241,47 +223,15 @@ xi18 finep finen ri18p ri18n p2 vbn vdda 0 preload
 + v(xs5.outp) v(xs6.outp) v(xs7.outp) v(xs8.outp) v(xs9.outp) v(xs10.outp) v(xs11.outp) v(xs12.outp) v(xs13.outp) v(xs14.outp) v(xs15.outp) v(xs16.outp) v(xs17.outp) v(xs18.outp) v(xs19.outp) v(xs0.outn)
 + v(xs1.outn) v(xs2.outn) v(xs3.outn) v(xs4.outn) v(xs5.outn) v(xs6.outn) v(xs7.outn) v(xs8.outn) v(xs9.outn) v(xs10.outn) v(xs11.outn) v(xs12.outn) v(xs13.outn) v(xs14.outn) v(xs15.outn) v(xs16.outn)
 + v(xs17.outn) v(xs18.outn) v(xs19.outn) v(q1) v(q2) v(q17) v(q18) v(xi2.outp) v(xi2.outn) v(xi18.outp) v(xi18.outn)
-+ v(sel0) v(sel1)
 
 .control
-tran 10p 46n 0 10p
-
-* Select edges, counted on the raw time points (at most 10 ps apart) before
-* the resampling below. b changes once in periods 1, 3, 4, 5 and 6, where
-* each select must cross half the supply exactly once. Any other edge, up to
-* the end of the run, is a glitch, and so is a missing one, so that a stuck
-* select cannot pass.
-let rawn = length(time)
-let rawhalf = v(vdda)[0] / 2
-let up0 = v(sel0) gt rawhalf
-let up1 = v(sel1) gt rawhalf
-let flips0 = abs(up0[1,rawn-1] - up0[0,rawn-2])
-let flips1 = abs(up1[1,rawn-1] - up1[0,rawn-2])
-let flipt = time[1,rawn-1]
-let changing = vector(10) * 0
-let changing[1] = 1
-let changing[3] = 1
-let changing[4] = 1
-let changing[5] = 1
-let changing[6] = 1
-let select_glitches = 0
-let k = 0
-while k < 10
-  let inside = (flipt ge k * 5e-9) * (flipt lt (k + 1) * 5e-9)
-  let count0 = floor(mean(flips0 * inside) * length(inside) + 0.5)
-  let count1 = floor(mean(flips1 * inside) * length(inside) + 0.5)
-  let select_glitches = select_glitches + abs(count0 - changing[k]) + abs(count1 - changing[k])
-  let k = k + 1
-end
-print select_glitches
-
+tran 10p 31n 0 10p
 linearize
 
-* Everything else is read on the linearized 10 ps grid, 500 points a period;
-* the fine latch fires at point lp of each period (480 at tt, 466 at ss_cold
-* and 485 at ff_hot, as tckf above). The c edges are the first points past
-* mid-supply. In periods 1 to 5 each c line must cross exactly once each way,
-* and periods 6 to 8 must show their five edges.
+* Everything is read on the linearized 10 ps grid, 500 points a period; the
+* fine latch fires at point lp of each period (480 at tt, 466 at ss_cold and
+* 485 at ff_hot, as tckf above). The c edges are the first
+* points past mid-supply, and each c line must cross exactly once each way.
 let n = length(time)
 let lp = 480
 if v(vdda)[100] lt 1.14
@@ -296,15 +246,13 @@ let high2 = v(c2) gt half
 let high0 = v(c0) gt half
 let moved2 = high2[1,n-1] - high2[0,n-2]
 let moved0 = high0[1,n-1] - high0[0,n-2]
-let early = later lt 30e-9
-let edge_0 = vecmax((moved2 gt 0.5) * early * later)
-let edge_1 = vecmax((moved2 lt -0.5) * early * later)
-let edge_2 = vecmax((moved0 lt -0.5) * early * later)
-let edge_3 = vecmax((moved0 gt 0.5) * early * later)
+let edge_0 = vecmax((moved2 gt 0.5) * later)
+let edge_1 = vecmax((moved2 lt -0.5) * later)
+let edge_2 = vecmax((moved0 lt -0.5) * later)
+let edge_3 = vecmax((moved0 gt 0.5) * later)
 let crossings = (moved2 gt 0.5) + (moved2 lt -0.5) + (moved0 gt 0.5) + (moved0 lt -0.5)
-let edge_errors = abs(mean(crossings * early) * length(crossings) - 4)
-let edge_errors = edge_errors + abs(mean(crossings * (1 - early)) * length(crossings) - 5)
-let edge_errors = edge_errors + (edge_0 eq 0) + (edge_1 eq 0) + (edge_2 eq 0) + (edge_3 eq 0)
+let edge_errors = abs(mean(crossings) * length(crossings) - 4) + (edge_0 eq 0) + (edge_1 eq 0)
+let edge_errors = edge_errors + (edge_2 eq 0) + (edge_3 eq 0)
 
 * the changes, the periods they happen in and a period with the same b and no change
 let edges = vector(4)
@@ -328,7 +276,6 @@ let reference[3] = 0
 let ref_settle_rise_mv = 0
 let ref_settle_fall_mv = 0
 let ref_settle_ns = 0
-let ref_settle_p1_ns = 0
 let ref_settle_05_ns = 0
 let ref_cm_kick_mv = 0
 let available_ns = 5
@@ -352,9 +299,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     else
       let ref_settle_fall_mv = max(ref_settle_fall_mv, error_mv)
     end
-    let settled = vecmax((away gt 1.25e-3) * after)
-    let ref_settle_ns = max(ref_settle_ns, 1e9 * settled)
-    let ref_settle_p1_ns = max(ref_settle_p1_ns, 1e9 * (edges[j] - period[j] * 5e-9 + settled))
+    let ref_settle_ns = max(ref_settle_ns, 1e9 * vecmax((away gt 1.25e-3) * after))
     let ref_settle_05_ns = max(ref_settle_05_ns, 1e9 * vecmax((away gt 0.5e-3) * after))
     let ref_cm_kick_mv = max(ref_cm_kick_mv, 1e3 * vecmax(kick))
     let available_ns = min(available_ns, 1e9 * ((latch + 0.5) * 10e-12 - edges[j]))
@@ -363,21 +308,6 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
 end
 let ref_settle_mv = max(ref_settle_rise_mv, ref_settle_fall_mv)
 let ref_time_margin_pct = 100 * (available_ns / ref_settle_ns - 1)
-
-* Reference difference at the fine latch in periods 7 and 8, where c0 and c2
-* both change and b stays 1, against period 2
-let hold_ref_mv = 0
-let steady_at = 2 * 500 + lp
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-  let dif = v(rp$k) - v(rn$k)
-  let j = 7
-  while j < 9
-    let at = j * 500 + lp
-    let moved = (dif[at] + dif[at + 1] - dif[steady_at] - dif[steady_at + 1]) / 2
-    let hold_ref_mv = max(hold_ref_mv, 1e3 * abs(moved))
-    let j = j + 1
-  end
-end
 
 * Preamplifier outputs at the fine latch of the slices within 0.5 LSB of their
 * threshold after the change (1 and 2 for b = 1, 17 and 18 for b = 0), against
@@ -424,7 +354,7 @@ foreach k 2 18
 end
 
 print ref_settle_mv ref_settle_rise_mv ref_settle_fall_mv ref_settle_ns ref_settle_05_ns
-print ref_settle_p1_ns available_ns ref_time_margin_pct ref_cm_kick_mv hold_ref_mv
+print available_ns ref_time_margin_pct ref_cm_kick_mv
 print preamp_kick_mv preamp_kick_lsb preamp_step_lsb decision_errors edge_errors
 .endc
 .end

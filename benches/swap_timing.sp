@@ -67,8 +67,8 @@ xc2 linep linen rc2p rc2n rstc ckc tlo tlo tlo tlo tlo thi cal c2 c2p c2n vbn vd
 xswe c0p c0n c1p c1n c2p c2n p1 cal swen vdda 0 swenable
 xswap linep linen finep finen c1 swen p1 cal vdda 0 swap
 
-* the MUX select driver loads the c0 and c2 latch outputs as in the converter
-xselect c0p c0n c2p c2n cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
+* the MUX select driver loads c0 and c2 as in the converter
+xselect c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
 
 * estimates: wire on the lines and on c0, c1, c2 and swen, the 20 fine
 * slices on each fine line, and the clock loads of the blocks left out
@@ -93,7 +93,6 @@ xlckd ckd 0 cparasitic c=50f
 * counter, latches and hold nodes from a defined state
 .ic v(xclock.a)=0 v(xclock.b)=0 v(holdp)=0.21 v(holdn)=0.21
 .ic v(c0)=0 v(xc0.qb)={vdd} v(c1)=0 v(xc1.qb)={vdd} v(c2)=0 v(xc2.qb)={vdd}
-.ic v(xselect.b)={vdd} v(xselect.bb)=0
 
 .control
 save ckc ckf swen c1 linep linen finep finen vdda

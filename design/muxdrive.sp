@@ -1,60 +1,33 @@
 * Select driver for the reference MUXes, complementary selects
 
-.subckt muxdrive c0p c0n c2p c2n cal sel0 sel0b sel1 sel1b selc selcb vdda vss
+.subckt muxdrive c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda vss
 * The MUXes switch tap followers, not the ladder, so a short overlap of two
 * tap pairs only loads two followers for a few tens of ps. The selects are
-* therefore not break-before-make.
+* therefore not break-before-make, which keeps the decode path to four gates.
 
-* b is latched from the StrongARM outputs of the c0 and c2 slices (latn falls
-* on a high decision, latp on a low one) and changes only once both have
-* decided. Decoded from the SR outputs, b can glitch when c0 and c2 both
-* change in one sample, because the latch with the smaller input decides
-* later. c0 low with c2 high, which the thermometer code never gives, leaves
-* b as it was.
-* set = not((c0p + c2p) (c0n + c2n)), both decided and equal
-xsn1 set c0p sx vss sg13_lv_nmos w=0.5u l=0.13u
-xsn2 set c2p sx vss sg13_lv_nmos w=0.5u l=0.13u
-xsn3 sx c0n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsn4 sx c2n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsp1 sa c0p vdda vdda sg13_lv_pmos w=1u l=0.13u
-xsp2 set c2p sa vdda sg13_lv_pmos w=1u l=0.13u
-xsp3 sb c0n vdda vdda sg13_lv_pmos w=1u l=0.13u
-xsp4 set c2n sb vdda sg13_lv_pmos w=1u l=0.13u
+* input inverters
+xic0n c0b c0 vss vss sg13_lv_nmos w=3u l=0.13u
+xic0p c0b c0 vdda vdda sg13_lv_pmos w=6u l=0.13u
+xic2n c2b c2 vss vss sg13_lv_nmos w=3u l=0.13u
+xic2p c2b c2 vdda vdda sg13_lv_pmos w=6u l=0.13u
+xicn calb cal vss vss sg13_lv_nmos w=1u l=0.13u
+xicp calb cal vdda vdda sg13_lv_pmos w=2u l=0.13u
 
-* reset = nor(c0n, c2p), c0 high and c2 low
-xrn1 reset c0n vss vss sg13_lv_nmos w=0.75u l=0.13u
-xrn2 reset c2p vss vss sg13_lv_nmos w=0.75u l=0.13u
-xrp1 ra c0n vdda vdda sg13_lv_pmos w=1.5u l=0.13u
-xrp2 reset c2p ra vdda sg13_lv_pmos w=1.5u l=0.13u
+* a1 = sel1 = not (c0 and c2b or cal), that is b and not cal
+xa1n1 a1 c0 a1m vss sg13_lv_nmos w=8u l=0.13u
+xa1n2 a1m c2b vss vss sg13_lv_nmos w=8u l=0.13u
+xa1n3 a1 cal vss vss sg13_lv_nmos w=2u l=0.13u
+xa1p1 a1p c0 vdda vdda sg13_lv_pmos w=12u l=0.13u
+xa1p2 a1p c2b vdda vdda sg13_lv_pmos w=12u l=0.13u
+xa1p3 a1 cal a1p vdda sg13_lv_pmos w=12u l=0.13u
 
-* b latch, holds while both StrongARMs are in reset
-xln1 bb set vss vss sg13_lv_nmos w=1.5u l=0.13u
-xln2 bb b vss vss sg13_lv_nmos w=1u l=0.13u
-xlp1 la set vdda vdda sg13_lv_pmos w=4u l=0.13u
-xlp2 bb b la vdda sg13_lv_pmos w=4u l=0.13u
-xln3 b reset vss vss sg13_lv_nmos w=3u l=0.13u
-xln4 b bb vss vss sg13_lv_nmos w=2u l=0.13u
-xlp3 lb reset vdda vdda sg13_lv_pmos w=8u l=0.13u
-xlp4 b bb lb vdda sg13_lv_pmos w=8u l=0.13u
-
-* Both decode inputs come from b, one through an inverter and one through a
-* pass gate of the same delay. Taken from b and bb, one select would turn on
-* about 0.15 ns before the other turned off, because bb moves first when b
-* is set and b moves first when it is reset.
-xbin bi b vss vss sg13_lv_nmos w=3u l=0.13u
-xbip bi b vdda vdda sg13_lv_pmos w=6u l=0.13u
-xbgn b vdda bd vss sg13_lv_nmos w=3u l=0.13u
-xbgp b vss bd vdda sg13_lv_pmos w=6u l=0.13u
-
-* decode, a1 = sel1 = nor(bi, cal), a0 = sel0 = nor(bd, cal)
-xa1n1 a1 bi vss vss sg13_lv_nmos w=3u l=0.13u
-xa1n2 a1 cal vss vss sg13_lv_nmos w=2u l=0.13u
-xa1p1 a1p cal vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
-xa1p2 a1 bi a1p vdda sg13_lv_pmos w=12u l=0.13u ng=2
-xa0n1 a0 bd vss vss sg13_lv_nmos w=3u l=0.13u
-xa0n2 a0 cal vss vss sg13_lv_nmos w=2u l=0.13u
-xa0p1 a0p cal vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2
-xa0p2 a0 bd a0p vdda sg13_lv_pmos w=12u l=0.13u ng=2
+* a0 = sel0 = nor(c0b, c2, cal), that is not b and not cal
+xa0n1 a0 c0b vss vss sg13_lv_nmos w=4u l=0.13u
+xa0n2 a0 c2 vss vss sg13_lv_nmos w=4u l=0.13u
+xa0n3 a0 cal vss vss sg13_lv_nmos w=2u l=0.13u
+xa0p1 a0p c0b vdda vdda sg13_lv_pmos w=24u l=0.13u ng=3
+xa0p2 a0q c2 a0p vdda sg13_lv_pmos w=24u l=0.13u ng=3
+xa0p3 a0 cal a0q vdda sg13_lv_pmos w=24u l=0.13u ng=3
 
 * Each select and its complement come from one node m, through an inverter
 * and through an always-on pass gate of the same delay, so the NMOS and PMOS

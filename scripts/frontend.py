@@ -38,7 +38,7 @@ xr17 tap17 r17 vbp vdda 0 follower m=1
 xr33 tap33 r33 vbp vdda 0 follower m=1
 xr49 tap49 r49 vbp vdda 0 follower m=1
 vhigh high 0 {{vdd}}
-xselect high 0 0 high cal csel0 csel0b csel1 csel1b cselc cselcb vdda 0 muxdrive
+xselect high 0 cal csel0 csel0b csel1 csel1b cselc cselcb vdda 0 muxdrive
 xmuxc0 r17 r49 r17 r49 r33 csel0 csel0b csel1 csel1b cselc cselcb rc0p rc0n vdda 0 refmux
 xmuxc1 r33 r33 r33 r33 r33 csel0 csel0b csel1 csel1b cselc cselcb rc1p rc1n vdda 0 refmux
 xmuxc2 r49 r17 r49 r17 r33 csel0 csel0b csel1 csel1b cselc cselcb rc2p rc2n vdda 0 refmux

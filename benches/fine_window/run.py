@@ -51,13 +51,13 @@ xr65 tap65 r65 vbp vdda 0 follower m=1
 
 * coarse MUXes, b held low
 vhigh high 0 {{vdd}}
-xselcoarse high 0 0 high cal csel0 csel0b csel1 csel1b cselc cselcb vdda 0 muxdrive
+xselcoarse high 0 cal csel0 csel0b csel1 csel1b cselc cselcb vdda 0 muxdrive
 xmuxc0 r17 r49 r17 r49 r33 csel0 csel0b csel1 csel1b cselc cselcb rc0p rc0n vdda 0 refmux
 xmuxc1 r33 r33 r33 r33 r33 csel0 csel0b csel1 csel1b cselc cselcb rc1p rc1n vdda 0 refmux
 xmuxc2 r49 r17 r49 r17 r33 csel0 csel0b csel1 csel1b cselc cselcb rc2p rc2n vdda 0 refmux
 
 * fine MUX of slice f18 (16 LSB with b low, 32 LSB with b high) and its select driver
-xselfine lc0p lc0n lc2p lc2n cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
+xselfine c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
 xmuxf18 r49 r17 r65 r1 r33 sel0 sel0b sel1 sel1b selc selcb rf18p rf18n vdda 0 refmux
 
 * T/H, signal followers, the coarse bank at trim code 32, swap enable and swap
@@ -66,10 +66,10 @@ xfollowp holdp linep vbp vdda 0 follower m=16
 xfollown holdn linen vbp vdda 0 follower m=16
 vtrimlo tlo 0 0
 vtrimhi thi 0 {{vdd}}
-xc0 linep linen rc0p rc0n rstc ckc tlo tlo tlo tlo tlo thi cal c0 lc0p lc0n vbn vdda 0 slice coarse=1
-xc1 linep linen rc1p rc1n rstc ckc tlo tlo tlo tlo tlo thi cal c1 lc1p lc1n vbn vdda 0 slice coarse=1
-xc2 linep linen rc2p rc2n rstc ckc tlo tlo tlo tlo tlo thi cal c2 lc2p lc2n vbn vdda 0 slice coarse=1
-xswe lc0p lc0n lc1p lc1n lc2p lc2n p1 cal swen vdda 0 swenable
+xc0 linep linen rc0p rc0n rstc ckc tlo tlo tlo tlo tlo thi cal c0 c0p c0n vbn vdda 0 slice coarse=1
+xc1 linep linen rc1p rc1n rstc ckc tlo tlo tlo tlo tlo thi cal c1 c1p c1n vbn vdda 0 slice coarse=1
+xc2 linep linen rc2p rc2n rstc ckc tlo tlo tlo tlo tlo thi cal c2 c2p c2n vbn vdda 0 slice coarse=1
+xswe c0p c0n c1p c1n c2p c2n p1 cal swen vdda 0 swenable
 xswap linep linen finep finen c1 swen p1 cal vdda 0 swap
 
 * fine slice f18 at trim code 32
@@ -105,7 +105,6 @@ xlckd ckd 0 cparasitic c=50f
 * common mode as after an earlier sample
 .ic v(xclock.a)=0 v(xclock.b)=0 v(xclock.fm)={{vddd}} v(xclock.fs)=0 v(xclock.gm)={{vddd}} v(xclock.gs)=0
 .ic v(c0)=0 v(xc0.qb)={{vdd}} v(c1)=0 v(xc1.qb)={{vdd}} v(c2)=0 v(xc2.qb)={{vdd}}
-.ic v(xselfine.b)={{vdd}} v(xselfine.bb)=0
 .ic v(f18)=0 v(xf18.qb)={{vdd}} v(finep)={fine} v(finen)={fine}
 .end
 """)

@@ -10,7 +10,7 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 | follower | in out vbp vdda vss, params: m | PMOS source follower with its body on its source; m=16 for the signal lines (about 590 µA at tt), m=1 for a tap follower (about 37 µA) |
 | swap | inp inn finep finen sign swen p1 cal vdda vss | swen low: all four switches open, and finep and finen tied once p1 is low. swen high and sign high: straight; sign low: crossed. cal high: only inp to finep conducts and the fine lines stay tied |
 | ladder | vrefp vrefn t1 … t65 vss | 66 rppd segments of 6.25 mV; t0 = vrefn, t33 = VRCM, t66 = vrefp |
-| muxdrive | c0p c0n c2p c2n cal sel0 sel0b sel1 sel1b selc selcb vdda vss | shared select driver: selc = cal, sel1 = b and not cal, sel0 = not b and not cal, and each selXb the complement of selX with its edges aligned. c0p, c0n, c2p and c2n are the StrongARM outputs (latp, latn) of the coarse slices c0 and c2. b = c2 or not c0 is latched once both latches have decided and held from their reset until then, so it changes at most once a sample. Not break-before-make, because the MUXes switch tap follower outputs. The coarse MUXes have their own driver with c0p and c2n tied high and c0n and c2p low, which holds b low |
+| muxdrive | c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda vss | shared select driver: selc = cal, sel1 = b and not cal, sel0 = not b and not cal, with b = c2 or not c0, and each selXb the complement of selX with its edges aligned. Not break-before-make, because the MUXes switch tap follower outputs. The coarse MUXes have their own driver with c0 tied high and c2 low |
 | refmux | tap0p tap0n tap1p tap1n vrcm sel0 sel0b sel1 sel1b selc selcb refp refn vdda vss | transmission gates from tap follower outputs straight onto the slice's stage-1 reference gates: the tap0 pair, the tap1 pair or vrcm on both outputs. Each PMOS has its own well, tied to its tap. Four 3.4 fF MIM capacitors couple the select edges into refp and refn in the direction of the step |
 | preamp | sigp sign refp refn outp outn trima trimb rst vbn vdda vss, params: coarse | differential difference stage 1 and plain stage 2, both outputs shorted while rst is high. trima and trimb are the sources of the signal pair, fed by the trim DAC. coarse=1 (the coarse slices) doubles the stage-1 current on half the degeneration resistance and a 3.75 kohm load (6.6 kohm in the fine slices) |
 | trimdac | d0 d1 d2 d3 d4 d5 cal outa outb vbn vdda vss, params: coarse | 6-bit binary current DAC, d5 the MSB, mid-code 32. A higher code raises the slice's trip point. Units of 50 nA, 100 nA with coarse=1, so the step is about 1 mV in either preamplifier. With cal high a half unit moves from outb to outa, which puts the trip point half a step lower than with cal low, so the search in calibration leaves at most half a step in conversion |

@@ -1,24 +1,24 @@
 # Reference MUX select driver
 
-One driver decodes the coarse result for all 20 fine reference MUXes, so the slices carry only their switches. It reads the StrongARM outputs of the c0 and c2 slices, not their SR latches, and latches b itself (doc/notes/subrange-select.md). A second copy, tied as for c0 high and c2 low, drives the three coarse MUXes. It runs from VDDA, because its selects drive transmission gates that pass 0.35 V to 0.92 V.
+One driver decodes the coarse result for all 20 fine reference MUXes, so the slices carry only their switches. A second copy with c0 tied high and c2 low drives the three coarse MUXes. It runs from VDDA, because its selects drive transmission gates that pass 0.35 V to 0.92 V.
 
 | Output | Function |
 |---|---|
-| sel1, sel1b | b and not cal, and its complement, where b = c2 or not c0, taken once both coarse latches have decided |
+| sel1, sel1b | b and not cal, and its complement, where b = c2 or not c0 |
 | sel0, sel0b | not b and not cal, and its complement |
 | selc, selcb | cal, and its complement |
 
 ## How it works
 
-A set gate and a reset gate on the four StrongARM outputs drive a NOR latch that holds b. An inverter and a pass gate of the same delay take b to the two decode gates (two-input NORs with cal), so sel0 and sel1 switch together, and each decode gate drives a 16 µm inverter m. m drives the select through a 48 µm / 96 µm inverter and the complement through an always-on pass gate of the same size. The pass gate stands in for the inverter's delay, so the NMOS and PMOS gates of the MUX switches move together and their overlap charges cancel.
+The path from a coarse output to a select is four gates. An input inverter on each coarse output feeds one decode gate a tap pair (an AOI for sel1, a three-input NOR for sel0), which drives a 16 µm inverter m. m drives the select through a 48 µm / 96 µm inverter and the complement through an always-on pass gate of the same size. The pass gate stands in for the inverter's delay, so the NMOS and PMOS gates of the MUX switches move together and their overlap charges cancel.
 
 The selects are not break-before-make. The MUXes switch tap follower outputs, not ladder taps, so when two tap pairs overlap for a few tens of picoseconds, two followers are tied through two transmission gates (a few kΩ) and carry a few tens of µA between them. A break-before-make version (below) left the reference gates floating for about 0.1 ns at every change and turned the new pair on about 0.25 ns later. In the whole converter that time came straight out of the fine settling window (doc/notes/adc-fine-timing.md).
 
-Each sel line carries 20 MUXes' NMOS gates (4 µm and 8 µm at l = 0.3 µm), one 3 fF assist capacitor per MUX and an estimated 150 fF of wire, about 1.3 pF. Each selb line carries the PMOS gates (6 µm and 8 µm at l = 0.13 µm), the assist capacitors and the wire, about 0.8 pF. c0p and c2n each see 1.5 µm of gate, c0n and c2p 3.75 µm. selc and selcb are plain inverters, because cal is static during conversion.
+Each sel line carries 20 MUXes' NMOS gates (4 µm and 8 µm at l = 0.3 µm), one 3 fF assist capacitor per MUX and an estimated 150 fF of wire, about 1.3 pF. Each selb line carries the PMOS gates (6 µm and 8 µm at l = 0.13 µm), the assist capacitors and the wire, about 0.8 pF. The coarse inputs each see 9 µm of gate. selc and selcb are plain inverters, because cal is static during conversion.
 
 ## Measured delays
 
-A scratch testbench drove c2 from a source with 50 ps edges (c0 high, cal low) and loaded the driver with 20 refmux cells whose outputs carried 40 fF each, plus the wire estimates inside the block. Delays run from the 50 % point of c2 to the 50 % point of the select, schematic, no mismatch. That bench used an earlier refmux whose NMOS on the refp side was 2 µm wide rather than 4 µm, and the earlier decode straight from c0 and c2. The delays of the present driver, from the StrongARM outputs, are in doc/notes/subrange-select.md.
+A scratch testbench drove c2 from a source with 50 ps edges (c0 high, cal low) and loaded the driver with 20 refmux cells whose outputs carried 40 fF each, plus the wire estimates inside the block. Delays run from the 50 % point of c2 to the 50 % point of the select, schematic, no mismatch. That bench used an earlier refmux whose NMOS on the refp side was 2 µm wide rather than 4 µm.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -68,7 +68,7 @@ The bench now takes its times from the whole converter's hand runs (doc/notes/ad
 | `preamp_step_lsb` (ideal reference steps) | 1.16 | 0.011 |
 | `decision_errors` of 8 | 4 | 0 |
 
-The earlier column is the same bench with its old times (rstf ending 0.45 ns after the reference step, the fine latch at 3.90 ns). The 1.2 LSB that ideal steps left there was the preamplifiers' recovery from a step that came too close to the end of the reset, not something the 20 preamplifiers share. ss_cold and ff_hot have not been rerun by hand with the present clock; CI runs the bench at every corner. The bench has since grown three more periods, in two of which c0 and c2 change together, and doc/notes/subrange-select.md gives its figures at every corner with the present select driver.
+The earlier column is the same bench with its old times (rstf ending 0.45 ns after the reference step, the fine latch at 3.90 ns). The 1.2 LSB that ideal steps left there was the preamplifiers' recovery from a step that came too close to the end of the reset, not something the 20 preamplifiers share. ss_cold and ff_hot have not been rerun by hand with the present clock; CI runs the bench at every corner.
 
 ## Power
 
@@ -77,4 +77,5 @@ The 67 tap followers draw 2.47 mA at tt (36.8 µA each, 2.12 mA at ss_cold and 2
 ## Open items
 
 - ss_cold misses the settling budget by 11 % of the time, with no margin left. What would help most is beyond this block: the fine latch later or the coarse decision earlier, more current in the tap followers (against the power limit), less gate capacitance in the stage-1 reference pair, or more headroom for the top tap follower.
+- b = c2 or not c0 glitches when c0 and c2 both change in one sample, for example from +20 LSB to −20 LSB, where b stays 1. The coarse latch with the smaller input decides later, the MUX switches to the other pair and back, and the references start settling again from the second edge.
 - The bench fires the fine latch at p4 + 0.625 ns. If the clock generator delivers it earlier, the figures above lose that time.
