@@ -62,12 +62,10 @@ xft0n tap0n ftap0n vbp vdda 0 follower m=1
 xft1p tap1p ftap1p vbp vdda 0 follower m=1
 xft1n tap1n ftap1n vbp vdda 0 follower m=1
 xftcm vrcm fvrcm vbp vdda 0 follower m=1
-vc0p c0p 0 {{vdd}}
-vc0n c0n 0 0
-vc2p c2p 0 0
-vc2n c2n 0 {{vdd}}
+vc0 c0 0 {{vdd}}
+vc2 c2 0 0
 vcal calin 0 {{cal*vdd}}
-xselect c0p c0n c2p c2n calin sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
+xselect c0 c2 calin sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
 xmux ftap0p ftap0n ftap1p ftap1n fvrcm sel0 sel0b sel1 sel1b selc selcb refp refn vdda 0 refmux
 
 * clocks: static decisions take one clk edge at 0.1 ns, dynamic ones run

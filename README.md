@@ -1,6 +1,6 @@
 # Ancsub
 
-Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitizer of a LiDAR receiver, built on the 1.2 V sg13_lv devices of IHP SG13G2. A bootstrapped NMOS track-and-hold drives two PMOS source followers. Three coarse slices find the sign and the sub-range, and a swap of four switches folds the held signal so that 20 fine slices see only its magnitude, against one of two tap sets of a 66-segment rppd ladder. Every ladder tap has its own reference follower of the signal followers' cell, and each slice's transmission-gate MUX picks its taps from those followers. Every slice is a two-stage resistively loaded preamplifier with a 6-bit trim DAC splitting its tail, a StrongARM latch and an SR latch; the coarse slices run their first stage at twice the current, so that they forget a full-scale sample of the other sign. Every slice's offset is trimmed at start-up, with the T/H stopped and both hold nodes on the ladder midpoint, and a half unit of the trim DAC moves in calibration so that the residual centres on zero. The T/H kicks its hold nodes back up by its switches' pedestal, so conversion runs at the common mode of calibration. A TSPC clock generator makes the phases from an 800 MHz clock, the swap closes only once the three coarse latches have decided, the reference MUXes change their tap pair only once the c0 and c2 latches have both decided, and the controller's encoder turns the thermometer codes into the output code.
+Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitizer of a LiDAR receiver, built on the 1.2 V sg13_lv devices of IHP SG13G2. A bootstrapped NMOS track-and-hold drives two PMOS source followers. Three coarse slices find the sign and the sub-range, and a swap of four switches folds the held signal so that 20 fine slices see only its magnitude, against one of two tap sets of a 66-segment rppd ladder. Every ladder tap has its own reference follower of the signal followers' cell, and each slice's transmission-gate MUX picks its taps from those followers. Every slice is a two-stage resistively loaded preamplifier with a 6-bit trim DAC splitting its tail, a StrongARM latch and an SR latch; the coarse slices run their first stage at twice the current, so that they forget a full-scale sample of the other sign. Every slice's offset is trimmed at start-up, with the T/H stopped and both hold nodes on the ladder midpoint, and a half unit of the trim DAC moves in calibration so that the residual centres on zero. The T/H kicks its hold nodes back up by its switches' pedestal, so conversion runs at the common mode of calibration. A TSPC clock generator makes the phases from an 800 MHz clock, the swap closes only once the three coarse latches have decided, and the controller's encoder turns the thermometer codes into the output code.
 
 ```
  VINP ─┐   ┌──────┐ holdp ┌──────────┐ linep ┌──────┐ finep ┌──────────────┐
@@ -40,7 +40,7 @@ Every figure below is from the schematic (no layout exists yet) and, unless a ro
 | Hold nodes settled after power-up | 0.65 periods | 4 periods (own row) | startup | schematic |
 | Hold nodes apart with CAL high, full-scale input of alternating sign | 0.125 mV (0.136 mV ss_cold and ff_hot) | 0.25 mV (own row) | cal_hold | schematic |
 
-doc/notes/th-acquisition.md describes the longer track phase and the pedestal compensation, doc/notes/slice-threshold-error.md the fine slice's residual, doc/notes/offset-sweep.md the 30-seed sweep of the fine slice, doc/notes/ss-cold-over-read.md why the converter over-reads at ss_cold, doc/notes/subrange-select.md the select driver, doc/notes/power-split.md the power by block, doc/notes/adc-bench-steps.md and doc/notes/adc-cpu-time.md the integration method and CPU time of the adc bench, doc/notes/adc-fine-timing.md the earlier hand runs of the whole converter, and doc/notes/corner-crossings.md the crossings.
+doc/notes/th-acquisition.md describes the longer track phase and the pedestal compensation, doc/notes/slice-threshold-error.md the fine slice's residual, doc/notes/offset-sweep.md the 30-seed sweep of the fine slice, doc/notes/ss-cold-over-read.md why the converter over-reads at ss_cold, doc/notes/power-split.md the power by block, doc/notes/adc-bench-steps.md and doc/notes/adc-cpu-time.md the integration method and CPU time of the adc bench, doc/notes/adc-fine-timing.md the earlier hand runs of the whole converter, and doc/notes/corner-crossings.md the crossings.
 
 That CI run did not finish within the limits. Each adc run took 2067 s to 2459 s of CPU with the stock ngspice, which CI runs, against 417 s to 648 s in hand runs of earlier versions of the same bench with the faster build of ngspice 45 that this machine's sessions use, and that run was stopped after 61 minutes of wall time, with ss_cold sample 2 still running after 59 minutes of CPU and fine_window at ss_cold cut off by its 15-minute time-out (fine_window, coarse_step and th_acquisition now have 45, 30 and 30 minutes, and adc 110). Its CPU time is more than a 2-core machine can give within 120 minutes. The adc bench is the long pole, and it stands in signoff/pending as adc_cpu_time.
 
