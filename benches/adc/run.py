@@ -55,16 +55,16 @@ def collapsed(log):
     return None
 
 
-def fail(message):
-    print(f"adc bench: {message}", file=sys.stderr)
+def fail(message, bench="adc"):
+    print(f"{bench} bench: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def environment():
+def environment(bench="adc"):
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
-        fail(f"missing {', '.join(missing)}; run it through signoff")
+        fail(f"missing {', '.join(missing)}; run it through signoff", bench)
     return {name: os.environ[name] for name in needed}
 
 

@@ -3,7 +3,6 @@
 
 import argparse
 import importlib.util
-import os
 import resource
 import subprocess
 import sys
@@ -33,16 +32,7 @@ SELECT = "xdut.sel1"
 
 
 def fail(message):
-    print(f"power_split bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment():
-    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        fail(f"missing {', '.join(missing)}; run it through signoff")
-    return {name: os.environ[name] for name in needed}
+    adc.fail(message, "power_split")
 
 
 def window(count):
@@ -128,7 +118,7 @@ def main():
     codes = staircase.order()
     if not 16 <= args.samples <= len(codes):
         fail(f"--samples must lie between 16 and {len(codes)}")
-    env = environment()
+    env = adc.environment("power_split")
     folder = Path(env["SIGNOFF_DIR"])
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
 
