@@ -55,3 +55,7 @@ The bench now tries gear with reltol 2e-3 and trtol 14 first. A whole run at ss_
 ## The operating point at ss_cold, seed 2
 
 In the run above the first try of ss_cold mismatch sample 2 did not get past its operating point: gmin and source stepping failed at reltol 1e-3, and the bench went straight to reltol 1e-4, which then ran for more than 70 minutes of CPU. The last node voltages put ibias at about 250 kV. The bench fed the bias cell from an ideal 20 µA source, and while the diode device was still off in gmin stepping nothing limited that node. A diode from ibias to the source's supply (is = 1e-15 A, reverse biased by about 0.6 V in operation) stands for the compliance of a real reference. With it the same operating point converged in dynamic gmin stepping at reltol 2e-3 (hand run of the bench's deck to 3 ns). The slice benches' deck (scripts/slicesim.py) got the same diode, because one of the 30-seed sweep's runs stopped at ibias too (doc/notes/offset-sweep.md).
+
+## In CI
+
+In the clean-clone CI run of commit 8bc804b (stock ngspice, seven adc runs side by side on 8 cores) the five runs that finished at the first tolerances took 1618 s to 1801 s of CPU. ss_cold sample 2 and ff_hot sample 2 stopped at 140 ns and 175 ns with a time step too small, and ngspice named the bias compliance diode as the device in trouble both times. Both gave their figures at reltol 1e-3 and trtol 7, ff_hot sample 2 after 3546 s of CPU in all, and the whole CI took 61 minutes of wall time and 399 CPU-minutes. The diode therefore mends the operating point but adds a stop of its own in the looser first try, and the CI time is still above its 60 minutes (adc_cpu_time and adc_step_collapse in signoff/pending).
