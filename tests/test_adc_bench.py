@@ -92,13 +92,8 @@ def test_a_collapsed_time_step_is_found():
     assert adc.collapsed("") is None
 
 
-def test_each_retry_is_tighter():
-    reltols = [reltol for reltol, _ in adc.TOLERANCES]
-    trtols = [trtol for _, trtol in adc.TOLERANCES]
-    assert reltols == sorted(reltols, reverse=True) and len(set(reltols)) == len(reltols)
-    assert trtols == sorted(trtols, reverse=True)
-    assert adc.TOLERANCES[-1] == (1e-4, 7)
-    deck = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, *adc.TOLERANCES[-1])
-    assert ".options reltol=0.0001" in deck and "set xtrtol=7" in deck
-    first = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, *adc.TOLERANCES[0])
-    assert ".options reltol=0.002" in first and "set xtrtol=14" in first
+def test_the_deck_takes_the_bench_tolerances():
+    deck = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, adc.RELTOL, adc.TRTOL)
+    assert ".options reltol=0.001" in deck and "set xtrtol=7" in deck and "cshunt" not in deck
+    other = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, 1e-4, 7)
+    assert ".options reltol=0.0001" in other and "set xtrtol=7" in other

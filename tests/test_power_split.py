@@ -112,7 +112,7 @@ def test_the_deck_holds_no_logic_and_the_fixed_trims():
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
     start, stop = bench.window(16)
     points = bench.input_points(16)
-    reltol, trtol = bench.adc.TOLERANCES[0]
+    reltol, trtol = bench.adc.RELTOL, bench.adc.TRTOL
     deck = bench.split_deck(bench.adc.deck(env, points, stop, start, reltol, trtol), "split.sp", start, stop, stop,
                             trtol)
     assert '.include "split.sp"' in deck and "design/ancsub.sp" not in deck

@@ -40,10 +40,11 @@ FIRST_STAIR_SAMPLE = 22
 STEP_AFTER_SAMPLE = 1.5e-9
 STEP_EDGE = 0.1e-9
 SAMPLE_TOLERANCE = 0.8e-9
-# (reltol, trtol) of each try, the fastest first; a run whose time step
-# collapses or whose operating point fails is made again with the next
-# (doc/notes/adc-cpu-time.md)
-TOLERANCES = ((2e-3, 14), (1e-3, 7), (1e-4, 7))
+# One run at these tolerances (doc/notes/adc-cpu-time.md, doc/notes/adc-bench-steps.md).
+# A run whose time step collapses fails: a retry at other tolerances printed
+# the collapse, and signoff takes no figure from such a run.
+RELTOL = 1e-3
+TRTOL = 7
 WAVES = ["ckd", "cal", "xdut.p1", *[f"code{bit}" for bit in range(6)]]
 
 
@@ -111,7 +112,8 @@ def deck(env, points, stop, start, reltol, trtol):
         f'.include "{ROOT}/design/slice.sp"',
         f'.include "{ROOT}/design/ancsub.sp"',
         "* Codes sit half an LSB from every threshold, so this run takes a looser",
-        "* tolerance than the slice benches, unless a first run collapsed.",
+        "* tolerance than the slice benches. At reltol 2e-3 the time step collapsed",
+        "* at a latch clock edge in five of seven runs (doc/notes/adc-bench-steps.md).",
         f".options reltol={reltol:g}",
         "* KLU: a third less CPU a step than Sparse on this deck, and the only solver",
         "* whose operating point converged at every corner and seed tried",
@@ -174,7 +176,7 @@ def deck(env, points, stop, start, reltol, trtol):
         "",
         ".control",
         "* ngspice lowers trtol to 1 for any XSPICE element, which doubles the steps;",
-        "* xtrtol sets it back, to the default or to the looser value of a first try.",
+        "* xtrtol sets it back to the default.",
         f"set xtrtol={trtol:g}",
         f"save {' '.join(WAVES)} {' '.join(TRIMS)} i(vdda) i(vddd)",
         f"tran 100p {stop:.5e}",
@@ -255,19 +257,13 @@ def main():
     last = nominal_sample(FIRST_STAIR_SAMPLE + len(codes) - 1)
     stop = last + 2.6 * PERIOD
     points = input_points(codes, args.search_input)
-    # The time step can collapse where latches fire on a nulled input
-    # (doc/notes/adc-bench-steps.md); such a run is made again with the next
-    # tolerances, and a collapse at the slice benches' own tolerance fails the bench.
-    for reltol, trtol in TOLERANCES:
-        Path(folder, "adc.sp").write_text(deck(env, points, stop, first, reltol, trtol))
-        with open(Path(folder, "adc.log"), "w") as output:
-            done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        log = Path(folder, "adc.log").read_text()
-        if not (done.returncode and collapsed(log)):
-            break
-        print(f"time step collapsed with reltol={reltol:g} trtol={trtol:g}: {collapsed(log)}")
+    reltol, trtol = RELTOL, TRTOL
+    Path(folder, "adc.sp").write_text(deck(env, points, stop, first, reltol, trtol))
+    with open(Path(folder, "adc.log"), "w") as output:
+        done = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    log = Path(folder, "adc.log").read_text()
     if done.returncode:
-        fail(f"ngspice exited with {done.returncode}; see adc.log")
+        fail(f"ngspice exited with {done.returncode}: {collapsed(log) or 'see adc.log'}")
 
     time, waves = read_columns(Path(folder, "waves.txt"), WAVES)
     try:

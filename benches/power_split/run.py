@@ -130,22 +130,18 @@ def main():
     end = stop + 0.1 * adc.PERIOD
     points = input_points(args.samples)
 
-    # the adc bench's tolerances, and its retry with the next after a collapsed time step
-    for reltol, trtol in adc.TOLERANCES:
-        try:
-            text = split_deck(adc.deck(env, points, end, start, reltol, trtol), Path(folder, NETLIST), start, stop, end,
-                              trtol)
-        except ValueError as problem:
-            fail(str(problem))
-        Path(folder, DECK).write_text(text)
-        with open(Path(folder, LOG), "w") as output:
-            done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        log = Path(folder, LOG).read_text()
-        if not (done.returncode and adc.collapsed(log)):
-            break
-        print(f"time step collapsed with reltol={reltol:g} trtol={trtol:g}: {adc.collapsed(log)}")
+    # the adc bench's tolerances, in one run
+    try:
+        text = split_deck(adc.deck(env, points, end, start, adc.RELTOL, adc.TRTOL), Path(folder, NETLIST), start, stop,
+                          end, adc.TRTOL)
+    except ValueError as problem:
+        fail(str(problem))
+    Path(folder, DECK).write_text(text)
+    with open(Path(folder, LOG), "w") as output:
+        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    log = Path(folder, LOG).read_text()
     if done.returncode:
-        fail(f"ngspice exited with {done.returncode}; see {LOG}")
+        fail(f"ngspice exited with {done.returncode}: {adc.collapsed(log) or 'see ' + LOG}")
 
     names = ["idda", "iddd"] + [f"i_{key}" for key, _, _ in power_split.GROUPS]
     try:
@@ -176,8 +172,8 @@ def main():
     print(f"vdda_power_mw = {source * vdd * 1e3:.4f}")
     print(f"vddd_power_mw = {-measured['iddd'] * vddd * 1e3:.4f}")
     print(f"subrange_changes = {subrange_changes}")
-    print(f"reltol = {reltol:g}")
-    print(f"trtol = {trtol:g}")
+    print(f"reltol = {adc.RELTOL:g}")
+    print(f"trtol = {adc.TRTOL:g}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     if abs(error) > power_split.TOLERANCE:
         fail(f"the groups add up to {total * 1e3:.4f} mA against {source * 1e3:.4f} mA from VDDA")

@@ -28,3 +28,22 @@ Trapezoidal steps also read codes that gear did not: ff_hot sample 2 gave 2 LSB 
 ## Fix
 
 The bench runs gear in place of trapezoidal steps, with reltol=1e-3 (benches/adc/run.py). If that run still ends with a time step too small, it is made once more with reltol=1e-4, the tolerance of the slice benches, and the bench prints the line of the first collapse and the tolerance that gave the figures (`reltol`). A second collapse fails the bench. A CI run with reltol=1e-4 for every adc run took about 30 minutes of CPU a run against 7 to 11 minutes with 1e-3 (the figures are in the README), so the tighter tolerance is kept for the runs that need it. At ss_cold gear with 1e-3 took 430 s of CPU against 417 s with trapezoidal steps (hand runs of the same deck, this machine).
+
+## One try at reltol 1e-3
+
+The retries did not give figures that signoff takes. In the clean-clone CI run of commit 99a458d (stock ngspice, an empty HOME, gear at reltol 2e-3 and trtol 14 first) five of the seven adc runs stopped at their first try with a time step of 1.25e-22 s: tt at 42.52 ns, tt sample 1 at 94.94 ns, ss_cold sample 2 at 120.17 ns, ff_hot sample 1 at 17.36 ns, and ff_hot sample 2 after 50 minutes. Four of them gave figures at reltol 1e-3, and ff_hot sample 2 was still in its second try when the bench's time-out of 110 minutes ended it. The bench printed the collapse of each first try, and signoff counted those runs as runs without a value (the three tt rows, and 4 of the 6 mismatch runs of the staircase and missing_codes rows), so the run ended in SIGNOFF FAIL. The retries had also doubled the CPU time of those runs (3752 s to 4083 s each).
+
+The stops repeat exactly in a hand run of the bench's own deck cut short with `stop when time`. At tt without mismatch the deck stopped at 42.5164 ns with and without the bias compliance diode. ngspice named the diode when it was there and gave "cause unrecorded" when it was not, so the diode is not the cause. With every node saved, the stop fell 16 ps after the rising edge of ckc, with the three coarse StrongARMs starting to evaluate on a nulled calibration input: their tail node jumped from 0.665 V to 0.715 V and then to 0.449 V between the last three time points, and no node was out of range. A latch tail that is left floating while the clock is low, and other nodes that have no capacitance of their own in the schematic, match the collapse at one event that doc/notes/adc-cpu-time.md describes.
+
+ngspice's `.options cshunt` puts one capacitor from every node to ground. With 10 aF a node (1908 capacitors, about 19 fF over the whole converter, against tens of femtofarads on a single latch node) each of the four stops ran through in a hand run of the same deck, at the same tolerances:
+
+| Hand run, deck of the CI run, reltol 2e-3, trtol 14 | Without the shunt | With 10 aF a node |
+|---|---|---|
+| tt, to 44 ns | stops at 42.52 ns | runs through |
+| tt sample 1, to 100 ns | stopped at 94.94 ns in CI | runs through |
+| ss_cold sample 2, to 125 ns | stopped at 120.17 ns in CI | runs through |
+| ff_hot sample 1, to 19 ns | stops at 17.36 ns | runs through |
+
+The shunt did not remove the collapses, it moved them. In `signoff sim signoff/ancsub.toml adc --corner tt,ss_cold,ff_hot --samples 2` with the shunt at reltol 2e-3 and trtol 14, tt sample 2, which had run through without the shunt in the CI run above, stopped at 34.91 ns with a time step of 1.25e-22 s (ngspice named the diode again). The sim was then stopped by hand, so its other eight runs gave no figures.
+
+At reltol 1e-3 and trtol 7 the record is better. In the clean-clone CI run of beac696 the six runs that finished all did so at that tolerance (ss_cold sample 2, whose operating point failed before the bias compliance diode, still ran when that CI run was stopped), the CI run that landed the design of 7116cd7 passed with that tolerance first, and in the CI runs of 8bc804b and 99a458d each of the six runs that came to a second try at reltol 1e-3 ran through (the seventh was ended by the time-out). The bench therefore makes one run, at reltol 1e-3 and trtol 7 without the shunt, with the diode. A run whose time step still collapses fails the bench with ngspice's line, and no retry hides it: a retry at other tolerances printed the collapse, and signoff takes no figure from such a run. The cause of the collapse at one event is still not removed (adc_step_collapse in signoff/pending).

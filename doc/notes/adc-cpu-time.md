@@ -59,3 +59,7 @@ In the run above the first try of ss_cold mismatch sample 2 did not get past its
 ## In CI
 
 In the clean-clone CI run of commit 8bc804b (stock ngspice, seven adc runs side by side on 8 cores) the five runs that finished at the first tolerances took 1618 s to 1801 s of CPU. ss_cold sample 2 and ff_hot sample 2 stopped at 140 ns and 175 ns with a time step too small, and ngspice named the bias compliance diode as the device in trouble both times. Both gave their figures at reltol 1e-3 and trtol 7, ff_hot sample 2 after 3546 s of CPU in all, and the whole CI took 61 minutes of wall time and 399 CPU-minutes. The diode therefore mends the operating point but adds a stop of its own in the looser first try, and the CI time is still above its 60 minutes (adc_cpu_time and adc_step_collapse in signoff/pending).
+
+## Back at reltol 1e-3
+
+In the clean-clone CI run of commit 99a458d (stock ngspice, an empty HOME, seven adc runs side by side) five of the seven first tries at reltol 2e-3 and trtol 14 stopped with a time step too small, and signoff took no figure from a run that printed such a stop, so that CI run failed (doc/notes/adc-bench-steps.md). The two runs that finished at the first try took 2183 s (ss_cold sample 1) and 2349 s (tt sample 2) of CPU, and those that ran again at reltol 1e-3 took 3752 s to 4083 s in all. The looser first try saved CPU only where it ran through, so the bench makes one run at reltol 1e-3 and trtol 7, as before. adc_cpu_time stays open.
