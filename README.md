@@ -19,7 +19,7 @@ Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitiz
 
 ## Results at tt
 
-Every figure below is from the schematic (no layout exists yet) and, unless a row says otherwise, from a `.ci/run` of a clean clone of commit beac696 with an empty HOME, which runs the stock ngspice 45 (the design is that of this commit; only the benches' time-outs changed since). The typical conversion meets its rows, with mismatch too. What is not met yet, at the other corners, stands in signoff/pending.
+Every figure below is from the schematic (no layout exists yet) and, unless a row says otherwise, from a `.ci/run` of a clean clone of commit a699d79 with an empty HOME, which runs the stock ngspice 45 (the design is that of this commit). The typical conversion meets its rows, with mismatch too. What is not met yet, at the other corners, stands in signoff/pending.
 
 | Figure | Value at tt | Limit | Run | Source |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below is from the schematic (no layout exists yet) and, unless a ro
 | Missing codes | 0, and 0 and 0 | 0 | adc | schematic |
 | VDDA power during the staircase, ladder current excluded | 11.96 mW (plan 9.0 mW) | 12 mW | adc | schematic |
 | VDDD power (clock generator) | 0.80 mW | | adc | schematic |
-| CPU time of one adc run, one core | 2129 s with the stock ngspice, seven runs side by side | 30 min (issue) | adc | |
+| CPU time of one adc run, one core | 3594 s with the stock ngspice at reltol 1e-3, seven runs side by side (3463 s to 4173 s over the seven) | 30 min (issue) | adc | |
 | Coarse trims against the fine ones, no mismatch | 2 codes (coarse 32, fine 34) | 2 codes (design review) | adc | schematic |
 | Coarse trip at ±16 LSB right after a full-scale input of the other sign, less the threshold | -0.14 LSB (-0.80 ss_cold, +0.05 ff_hot) | ±1.5 LSB (own row) | coarse_step | schematic |
 | Residual offset after trim, worst of -2, 0, 16, 17, 33 LSB | -1.94 mV to +1.81 mV over 8 seeds (-2.44 mV worst of every corner) | ±3.125 mV | slice_offset, 8 mismatch samples | schematic |
@@ -35,14 +35,14 @@ Every figure below is from the schematic (no layout exists yet) and, unless a ro
 | Wrong decisions 1 mV from the trip point after full scale | 0 in 4 seeds | 0 | slice_decision | schematic |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.9 dBc (-64.1 at ss_cold, -66.4 at ff_hot) | -50 dBc | th_thd | schematic |
 | Held error against the source over steps up to full scale, converter's clocks | 1.44 mV (5.11 mV at ss_cold, 0.23 mV at ff_hot) | 3.125 mV (own row) | th_acquisition | schematic |
-| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 (0 at ff_hot; 0 at ss_cold in a hand run, `signoff sim`, where the CI run timed out) | 0 (own row) | fine_window | schematic |
+| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 (0 at ss_cold and ff_hot) | 0 (own row) | fine_window | schematic |
 | Swap select settled before the switches conduct | 148 ps (295 ps ss_cold, 71 ps ff_hot) | > 0 (own row) | swap_timing | schematic |
 | Hold nodes settled after power-up | 0.65 periods | 4 periods (own row) | startup | schematic |
 | Hold nodes apart with CAL high, full-scale input of alternating sign | 0.125 mV (0.136 mV ss_cold and ff_hot) | 0.25 mV (own row) | cal_hold | schematic |
 
-doc/notes/th-acquisition.md describes the longer track phase and the pedestal compensation, doc/notes/slice-threshold-error.md the fine slice's residual, doc/notes/offset-sweep.md the 30-seed sweep of the fine slice, doc/notes/ss-cold-over-read.md why the converter over-reads at ss_cold, doc/notes/power-split.md the power by block, doc/notes/adc-bench-steps.md and doc/notes/adc-cpu-time.md the integration method and CPU time of the adc bench, doc/notes/adc-fine-timing.md the earlier hand runs of the whole converter, and doc/notes/corner-crossings.md the crossings.
+doc/notes/th-acquisition.md describes the longer track phase and the pedestal compensation, doc/notes/slice-threshold-error.md the fine slice's residual, doc/notes/offset-sweep.md the 30-seed sweep of the fine slice, doc/notes/slice-offset-attribution.md where its raw offset comes from, doc/notes/ss-cold-over-read.md why the converter over-reads at ss_cold, doc/notes/power-split.md the power by block, doc/notes/adc-bench-steps.md and doc/notes/adc-cpu-time.md the integration method and CPU time of the adc bench, doc/notes/adc-fine-timing.md the earlier hand runs of the whole converter, and doc/notes/corner-crossings.md the crossings.
 
-That CI run did not finish within the limits. Each adc run took 2067 s to 2459 s of CPU with the stock ngspice, which CI runs, against 417 s to 648 s in hand runs of earlier versions of the same bench with the faster build of ngspice 45 that this machine's sessions use, and that run was stopped after 61 minutes of wall time, with ss_cold sample 2 still running after 59 minutes of CPU and fine_window at ss_cold cut off by its 15-minute time-out (fine_window, coarse_step and th_acquisition now have 45, 30 and 30 minutes, and adc 110). Its CPU time is more than a 2-core machine can give within 120 minutes. The adc bench is the long pole, and it stands in signoff/pending as adc_cpu_time.
+That CI run ended in SIGNOFF OPEN, with every adc run giving its figures at its one try, but not within the limits of time. Each adc run took 3463 s to 4173 s of CPU with the stock ngspice, seven side by side on 8 cores, and the whole run took 92 minutes of wall time. A looser first try at reltol 2e-3 saved a third of that where it ran through, but its time step collapsed in five of seven runs (doc/notes/adc-bench-steps.md). Its CPU time is more than a 2-core machine can give within 120 minutes. The adc bench is the long pole, and it stands in signoff/pending as adc_cpu_time.
 
 ## Running it
 

@@ -71,12 +71,12 @@ With CAL high the T/H stops sampling (the clock generator holds its clock P1T lo
 
 ## Measured so far
 
-All figures are from the schematic, from a `.ci/run` of a clean clone of commit beac696 with the stock ngspice (8 mismatch samples a corner for slice_offset, 4 for slice_decision and 2 for adc, and one adc run without mismatch at tt), except where a row names a hand run.
+All figures are from the schematic, from a `.ci/run` of a clean clone of commit a699d79 with the stock ngspice (8 mismatch samples a corner for slice_offset, 4 for slice_decision and 2 for adc, and one adc run without mismatch at tt), except where a row names a hand run.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | Staircase code error, missing codes, no mismatch | 0 LSB, 0 | 1 LSB, 2 (hand run, before the fine slice's new loads) | 0 LSB, 0 (hand run, same) | adc |
-| Staircase code error, missing codes, two mismatch samples | 0 and 0 LSB, 0 and 0 | 1 LSB, 4 (sample 1) | 1 and 0 LSB, 1 and 0 | adc |
+| Staircase code error, missing codes, two mismatch samples | 0 and 0 LSB, 0 and 0 | 1 and 2 LSB, 4 and 6 | 1 and 0 LSB, 1 and 0 | adc |
 | VDDA power, ladder current excluded | 11.96 mW | 9.74 mW (sample 1) | 14.28 mW (sample 1) | adc |
 | Coarse trip at ±16 LSB after a full-scale input of the other sign, less the threshold | -0.14 LSB | -0.80 LSB | +0.05 LSB | coarse_step |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.9 dBc | -64.1 dBc | -66.4 dBc | th_thd |
@@ -84,7 +84,7 @@ All figures are from the schematic, from a `.ci/run` of a clean clone of commit 
 | Residual offset after trim, worst over 8 seeds | -1.94 mV | -2.31 mV | -2.44 mV | slice_offset |
 | Offset before trim, worst over 8 seeds | -14.5 mV | -12.4 mV | -14.3 mV | slice_offset |
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
-| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 (hand run; the CI run timed out) | 0 | fine_window |
+| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 | 0 | fine_window |
 | Swap select settled before the switches conduct | 148 ps | 295 ps | 71 ps | swap_timing |
 | Hold nodes apart with CAL high, full-scale input of alternating sign | 0.125 mV | 0.136 mV | 0.136 mV | cal_hold |
 
