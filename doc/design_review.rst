@@ -85,7 +85,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 15
      - The raw offset was about 14 mV rms at tt and 17 mV at ss_cold, because stage 1 gained 0.6 and the clocked decision saw about 60% of that, so the ±32-step trim covered only about 1.7 sigma at ss_cold.
      - serious
-     - Partly. With the fine stage-1 loads at 6.6 kohm the raw error at 0 LSB is 8.4 mV, 7.9 mV and 8.3 mV rms at tt, ss_cold and ff_hot over 8 seeds (slice_offset, schematic), at the plan's 8 mV, and the trim reaches about ±32 steps of 1.19 mV, 0.96 mV and 1.34 mV, 4.5, 3.9 and 5.2 times that rms. The recorded 30-seed sweep a corner (make offset-sweep, doc/notes/offset-sweep.md) does not confirm them: over 30 seeds the raw error at 0 LSB is 12.8 mV, 11.7 mV and 14.3 mV rms, and the trim range 2.6, 2.2 and 2.7 sigma, so the case is still open. An attribution by device group at tt over 12 seeds (doc/notes/slice-offset-attribution.md) puts three quarters of the variance behind stage 1, in the stage-2 pair (7.9 mV) and the StrongARM (6.1 mV together), because stage 1 gains 0.45 at the latch clock. More area on the stage-2 pair and the StrongARM took about 15 % off (8.8 mV at tt, 8.9 mV at ss_cold, 2.9 sigma of trim range there) and was not taken into the design.
+     - Partly. With the fine stage-1 loads at 6.6 kohm the raw error at 0 LSB is 8.4 mV, 7.9 mV and 8.3 mV rms at tt, ss_cold and ff_hot over 8 seeds (slice_offset, schematic), at the plan's 8 mV, and the trim reaches about ±32 steps of 1.19 mV, 0.96 mV and 1.34 mV, 4.5, 3.9 and 5.2 times that rms. The recorded 30-seed sweep a corner (make offset-sweep, doc/notes/offset-sweep.md) does not confirm them: over 30 seeds the raw error at 0 LSB is 12.8 mV, 11.7 mV and 14.3 mV rms, and the trim range 2.6, 2.2 and 2.7 sigma, so the case is still open. An attribution by device group at tt over 12 seeds (doc/notes/slice-offset-attribution.md) puts three quarters of the variance behind stage 1, in the stage-2 pair (7.9 mV) and the StrongARM (6.1 mV together), because stage 1 gains 0.45 at the latch clock. More area on the stage-2 pair and the StrongARM took about 15 % off (8.8 mV at tt, 8.9 mV at ss_cold, 2.9 sigma of trim range there), narrower stage-1 pairs on top added nothing (8.8 mV and 8.7 mV), and neither was taken into the design.
      - ancsub:spec:staircase and ancsub:spec:missing_codes with mismatch (the adc bench prints railed_trims); offset_sweep (pending)
    * - 16
      - The residual grew with the threshold, -3.31 mV at 33 LSB against -1.06 mV at 0 LSB (ss_cold, seed 1), from a current difference between the stage-1 signal and reference pairs.

@@ -46,6 +46,17 @@ The stage-2 pair went from w=8u l=0.5u to w=16u l=0.5u, the StrongARM input pair
 
 The larger stage-2 pair lowers its own offset by about 1.4 but loads stage 1 with twice the gate: the clocked stage-1 gain fell from 0.45 to 0.37 (hand run as above), and the pair's share fell only from 7.9 mV to about 6.3 mV. The area that a stage-2 offset loses is won back by the capacitance it adds, because the stage-2 gate is already a large part of stage 1's load. Both changes together take about 15 % off the raw error. That leaves the trim range near 3 sigma at ss_cold, short of 4, so the attempt was not taken into the design.
 
+## Attempt 2: narrower stage-1 pairs on top
+
+A hand run without mismatch had raised the clocked stage-1 gain by 9 % when the four stage-1 devices went from w=16u to w=8u (same ng=2), because their drains load the stage-1 outputs. On top of attempt 1 it did not: the clocked stage-1 gain at tt fell to 0.30 (0.37 with attempt 1 alone, same hand run), since the narrower pair adds its own 1/gm to the degeneration. Same method, seeds 1 to 12, schematic:
+
+| Variant | tt, raw error rms | tt, trim range over the rms | ss_cold, raw error rms | ss_cold, least step | ss_cold, trim range over the rms |
+|---|---|---|---|---|---|
+| attempt 1 | 8.83 mV | not taken | 8.93 mV | 0.818 mV | 2.93 sigma |
+| attempt 1 with stage-1 pairs w=8u | 8.76 mV | 3.76 sigma | 8.67 mV | 0.796 mV | 2.94 sigma |
+
+The difference lies within what 12 seeds resolve, and the trim range stays near 3 sigma at ss_cold. The residual at 33 LSB, where a narrower pair has less headroom at ss_cold, was not run. Not taken into the design.
+
 ## What is left
 
 The raw offset is set by the stage-1 gain at the moment of decision, and its limit is the stage-1 transconductance over the output capacitance within the 0.77 ns between the end of the reset and the latch clock. The levers that remain are a stage-1 output with less capacitance (narrower stage-1 devices: w=8u raised the clocked gain by 9 % in a hand run, at a larger stage-1 pair offset), a stage-1 load of higher resistance at the same drop (PMOS sources that carry part of the current, estimated at about 30 % more clocked gain with their own mismatch added), more time between the reset and the latch, which the fine-line settling at ss_cold does not give today (doc/notes/ss-cold-over-read.md), and a wider trim step, which the residual budget limits.
