@@ -48,7 +48,7 @@ The larger stage-2 pair lowers its own offset by about 1.4 but loads stage 1 wit
 
 ## Attempt 2: narrower stage-1 pairs on top
 
-A hand run without mismatch had raised the clocked stage-1 gain by 9 % when the four stage-1 devices went from w=16u to w=8u (same ng=2), because their drains load the stage-1 outputs. On top of attempt 1 it did not: the clocked stage-1 gain at tt fell to 0.30 (0.37 with attempt 1 alone, same hand run), since the narrower pair adds its own 1/gm to the degeneration. Same method, seeds 1 to 12, schematic:
+A hand run without mismatch had raised the clocked stage-1 gain by 9 % when the four stage-1 devices went from w=16u to w=8u (same ng=2), because their drains load the stage-1 outputs. On top of attempt 1 it did not: the clocked stage-1 gain at tt was 0.30 with and without the narrower pairs (same hand run), against 0.37 with only the stage-2 pair at w=16u and 0.45 as built. The larger StrongARM also pulls the stage-2 outputs down during the decision (0.67 V against 0.79 V at tt), and why the stage-1 gain falls with it was not looked into. Same method, seeds 1 to 12, schematic:
 
 | Variant | tt, raw error rms | tt, trim range over the rms | ss_cold, raw error rms | ss_cold, least step | ss_cold, trim range over the rms |
 |---|---|---|---|---|---|
