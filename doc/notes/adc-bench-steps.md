@@ -6,11 +6,11 @@ The adc bench moved from gear to trapezoidal steps (`.options method=trap` in be
 
 A gear hand run of a trial design (source switches in the coarse slices, not adopted, doc/notes/preamp-source-memory.md) also stopped with a time step too small, at 67.6 ns in calibration, just as the three coarse latches fired on nearly zero input.
 
-With the coarse slices at twice the stage-1 current (doc/notes/preamp-source-memory.md) both ss_cold runs finish, and the stops moved to ff_hot: sample 1 at 334.6 ns in the CI run of that commit and the run without mismatch at 384.6 ns (`python3 benches/adc/run.py` by hand with signoff's ff_hot header and netlist), each with a time step of 1.25e-22 s. Sample 2 finished. So the stop moves with the netlist and the mismatch draw, as a collapse at one event would.
+With the coarse slices at twice the stage-1 current (doc/notes/preamp-source-memory.md) both ss_cold runs finish, and the stops moved to ff_hot: sample 1 at 334.6 ns in the CI run of that commit and the run without mismatch at 384.6 ns (`python3 benches/adc/run.py` run directly with signoff's ff_hot header and netlist), each with a time step of 1.25e-22 s. Sample 2 finished. So the stop moves with the netlist and the mismatch draw, as a collapse at one event would.
 
 ## Cause
 
-We saved every node of the ff_hot deck without mismatch from 300 ns to the stop (a hand run of the bench's own deck with `save all`). The stop fell on the rising edge of ckf, with the 20 fine StrongARMs starting to evaluate and p4 falling. No node was out of range or near a bridge threshold (every controller input sat at a rail), and both stops in the ff_hot runs came 4.6 ns into a period, on this edge. So the collapse is an event of the fine latch clock under trapezoidal integration, not a circuit fault. Three hand runs of the same decks tell the tolerance apart from the method:
+Every node of the ff_hot deck without mismatch was saved from 300 ns to the stop (a hand run of the bench's own deck with `save all`). The stop fell on the rising edge of ckf, with the 20 fine StrongARMs starting to evaluate and p4 falling. No node was out of range or near a bridge threshold (every controller input sat at a rail), and both stops in the ff_hot runs came 4.6 ns into a period, on this edge. So the collapse is an event of the fine latch clock under trapezoidal integration, not a circuit fault. Three hand runs of the same decks tell the tolerance apart from the method:
 
 | Hand run at ff_hot (schematic, bench deck) | No mismatch | Sample 1 |
 |---|---|---|
@@ -44,6 +44,6 @@ ngspice's `.options cshunt` puts one capacitor from every node to ground. With 1
 | ss_cold sample 2, to 125 ns | stopped at 120.17 ns in CI | runs through |
 | ff_hot sample 1, to 19 ns | stops at 17.36 ns | runs through |
 
-The shunt did not remove the collapses, it moved them. In `signoff sim signoff/ancsub.toml adc --corner tt,ss_cold,ff_hot --samples 2` with the shunt at reltol 2e-3 and trtol 14, tt sample 2, which had run through without the shunt in the CI run above, stopped at 34.91 ns with a time step of 1.25e-22 s (ngspice named the diode again). The sim was then stopped by hand, so its other eight runs gave no figures.
+The shunt did not remove the collapses, it moved them. In `signoff sim signoff/ancsub.toml adc --corner tt,ss_cold,ff_hot --samples 2` with the shunt at reltol 2e-3 and trtol 14, tt sample 2, which had run through without the shunt in the CI run above, stopped at 34.91 ns with a time step of 1.25e-22 s (ngspice named the diode again). That sim was stopped at this point, so its other eight runs gave no figures.
 
 At reltol 1e-3 and trtol 7 the record is better. In the clean-clone CI run of beac696 the six runs that finished all did so at that tolerance (ss_cold sample 2, whose operating point failed before the bias compliance diode, still ran when that CI run was stopped), the CI run that landed the design of 7116cd7 passed with that tolerance first, and in the CI runs of 8bc804b and 99a458d each of the six runs that came to a second try at reltol 1e-3 ran through (the seventh was ended by the time-out). The bench therefore makes one run, at reltol 1e-3 and trtol 7 without the shunt, with the diode. A run whose time step still collapses fails the bench with ngspice's line, and no retry hides it: a retry at other tolerances printed the collapse, and signoff takes no figure from such a run. In the clean-clone CI run of a699d79 all seven adc runs ran through at that tolerance. The cause of the collapse at one event is still not removed (adc_step_collapse in signoff/pending).

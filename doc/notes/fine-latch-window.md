@@ -4,7 +4,7 @@ The fine latch clock ckf rises shortly before the next p1, 0.14 ns to 0.28 ns be
 
 ## Testbench
 
-The fine_window bench (benches/fine_window/run.py) holds the converter's front end around one fine slice, in one interactive ngspice session like coarse_step:
+The fine_window bench (benches/fine_window/run.py) simulates the converter's front end around one fine slice, with these parts:
 
 | Part | In the deck |
 |---|---|

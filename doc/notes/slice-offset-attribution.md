@@ -8,7 +8,7 @@ The runs use the slice_offset testbench as it is (scripts/slicesim.py: one fine 
 
 To take a group out of the draw, each of its devices gets mm_ok=0 and is followed by a copy with mm_ok=1 whose pins all sit on one rail. The kit draws no random number for a device with mm_ok=0, so the copy takes the draws that the device would have taken, and every later device keeps its value (the method of doc/notes/slice-threshold-error.md). A group's share is the rms over the seeds of the full sample's error less the error without that group.
 
-A change of size keeps the draw of every device as long as the instance count and each instance's finger count stay the same: the kit scales one drawn normal number by the area. A change of ng switches the kit's subcircuit to its other branch, and in our runs that redrew the values (ng=2 on the stage-2 pair moved tt seed 10 from +3.0 mV to +13.4 mV, where taking the whole stage-2 pair out of the draw moved it by 1.8 mV). The area attempt below therefore keeps every ng.
+A change of size keeps the draw of every device as long as the instance count and each instance's finger count stay the same: the kit scales one drawn normal number by the area. A change of ng switches the kit's subcircuit to its other branch, and in these runs that redrew the values (ng=2 on the stage-2 pair moved tt seed 10 from +3.0 mV to +13.4 mV, where taking the whole stage-2 pair out of the draw moved it by 1.8 mV). The area attempt below therefore keeps every ng.
 
 ## Shares at tt
 
