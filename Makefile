@@ -33,8 +33,9 @@ test: all
 	status=0; signoff run signoff/ancsub.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# Raw offset, trim step and gain error of the fine slice over 30 mismatch samples
-# a corner, outside CI (about 80 CPU-minutes)
+# Raw offset, trim step and gain error of the fine slice, and the coarse slices'
+# offsets and trims, over 30 mismatch samples a corner, outside CI (about 7
+# CPU-hours, most of it the coarse slices)
 JOBS ?= 2
 
 offset-sweep: all

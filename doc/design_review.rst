@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more in the same way after the fixes (cases 1 to 14). The first cut was then read as built, with its netlists, notes, a CI run and hand probes of the whole converter (cases 15 to 23). A separate reading of the revised plan added cases 24 to 26, and a reading of the fourth landing, as built with a CI run, cases 27 to 33. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending.
+The plan was read before any circuit was drawn, by reviewers who saw only the specification and the plan, and later once more in the same way after the fixes (cases 1 to 14). The first cut was then read as built, with its netlists, notes, a CI run and hand probes of the whole converter (cases 15 to 23). A separate reading of the revised plan added cases 24 to 26, a reading of the fourth landing, as built with a CI run, cases 27 to 33, and a measurement of the coarse slices as they sit in the converter case 34. Every row names the test or run that covers it. A name in the form ``ancsub:spec:ROW`` is a row of signoff/ancsub.toml, a bench name is a bench of that file, and a bare key (such as ``model_bench``) is a part that is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - serious
      - The nodes saved up to the stops put them on latch clock edges: at ff_hot on ckf as the 20 fine latches fired, and, once the bench ran gear, at tt on ckc as the three coarse latches fired on a nulled input in calibration. No node was out of range and no controller input near its threshold. More Newton iterations did not move the ff_hot stop, and trapezoidal damping only moved it. The bench now runs gear in place of trapezoidal steps, at reltol=1e-3, and makes a run that still collapses once more at a tighter tolerance, printing the tolerances that gave its figures (doc/notes/adc-bench-steps.md). A diode on the bias current's pin lets the operating point of ss_cold sample 2 converge, which had failed at reltol 1e-3 (doc/notes/adc-cpu-time.md). A looser first try (reltol 2e-3, trtol 14) collapsed in five of seven runs of one CI run, and signoff takes no figure from a run that printed a collapse, so the bench now makes one run at reltol 1e-3 and trtol 7 and fails on a collapse; 10 aF of shunt capacitance on every node moved the stops rather than removing them (doc/notes/adc-bench-steps.md). In the clean-clone CI run of a699d79 all seven adc runs gave their figures at that one try. The cause is still open (adc_step_collapse in signoff/pending). Trapezoidal steps had also read codes that gear did not (ff_hot sample 2: 2 LSB and 11 missing codes against 1 LSB and 1).
      - ancsub:spec:staircase and ancsub:spec:missing_codes give a value in all six mismatch runs
+   * - 34
+     - Coarse slices were never measured; one sample's offset before trim (+35 mV at tt, +57 mV at ff_hot) exceeded the ±32 mV trim range.
+     - serious
+     - Coarse trim steps of 1.5 mV (±48 mV).
+     - ancsub:spec:residual_offset, coarse slices at their thresholds

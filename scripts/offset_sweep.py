@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Raw offset, trim step and gain error of a slice_offset sweep, one line a corner."""
+"""Raw offset, trim step and gain error of a slice_offset sweep, one line a corner,
+and the raw offsets, trims and residuals of the coarse slices."""
 
 import argparse
 import math
@@ -10,6 +11,9 @@ from pathlib import Path
 STEPS_EACH_WAY = 32
 LSB_MV = 12.5
 GAIN_THRESHOLD_LSB = 33
+# coarse trim DAC: 32 steps of 1.5 mV either way at tt (design/trimdac.sp), not measured
+COARSE_RANGE_MV = 48.0
+COARSE_SLICES = ("c0", "c1", "c2")
 FIGURES = ("raw_error_0_mv", "residual_error_0_mv", "residual_error_33_mv", "raw_offset_mv", "residual_offset_mv",
            "dac_step_mv", "trim_code")
 
@@ -26,6 +30,43 @@ def parse(text):
             raise ValueError(f"{name} is {match[1]}")
         found[name] = value
     return found
+
+
+def parse_coarse(text):
+    """Each coarse slice's raw error, residual error and trim code from one run."""
+    found = {}
+    for name in COARSE_SLICES:
+        values = {}
+        for figure in ("coarse_raw_error", "coarse_residual_error", "coarse_trim_code"):
+            key = f"{figure}_{name}" + ("_mv" if figure != "coarse_trim_code" else "")
+            match = re.search(rf"(?m)^{key} = (\S+)$", text)
+            if not match:
+                raise ValueError(f"{key} is missing")
+            value = float(match[1])
+            if not math.isfinite(value):
+                raise ValueError(f"{key} is {match[1]}")
+            values[figure] = value
+        found[name] = values
+    return found
+
+
+def coarse_summary(runs):
+    """rms raw error about zero over every coarse slice of every run, the worst raw
+    error and residual, the railed trims, and the trim range over that rms."""
+    slices = [values for run in runs for values in run.values()]
+    if len(slices) < 2:
+        raise ValueError("a sweep needs two coarse slices or more")
+    raw = [values["coarse_raw_error"] for values in slices]
+    rms = math.sqrt(sum(value * value for value in raw) / len(raw))
+    return {
+        "slices": len(slices),
+        "raw_rms_mv": rms,
+        "raw_worst_mv": max(raw, key=abs),
+        "residual_worst_mv": max((values["coarse_residual_error"] for values in slices), key=abs),
+        "railed": sum(values["coarse_trim_code"] in (0, 63) for values in slices),
+        "residual_over": sum(abs(values["coarse_residual_error"]) > 3.125 for values in slices),
+        "range_sigma": COARSE_RANGE_MV / rms if rms else math.inf,
+    }
 
 
 def gain_error_percent(run):
@@ -65,28 +106,41 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the spec/slice_offset folder of a signoff sim run")
     args = parser.parse_args()
-    corners = {}
+    corners, coarse = {}, {}
     for folder in sorted(Path(args.folder).glob("*_sample_*")):
         log = folder / "command.log"
         corner = folder.name.rsplit("_sample_", 1)[0]
         try:
-            corners.setdefault(corner, []).append(parse(log.read_text()))
+            text = log.read_text()
+            corners.setdefault(corner, []).append(parse(text))
+            coarse.setdefault(corner, []).append(parse_coarse(text))
         except (OSError, ValueError) as problem:
             sys.exit(f"offset_sweep: {log}: {problem}")
     if not corners:
         sys.exit(f"offset_sweep: no slice_offset runs under {args.folder}")
-    print("| Corner | Runs | Raw error at 0 LSB, rms | Worst raw offset | Worst residual | Trim step, mean (least) | "
-          "Trim range over the rms | Railed trims | Gain error, rms | Gain error, 3 sigma |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
-    for corner, runs in corners.items():
+    print_table(corners, summary, "| Corner | Runs | Raw error at 0 LSB, rms | Worst raw offset | Worst residual | "
+                "Trim step, mean (least) | Trim range over the rms | Railed trims | Gain error, rms | Gain error, 3 sigma |",
+                lambda s: f"{s['runs']} | {s['raw_rms_mv']:.2f} mV | {s['raw_worst_mv']:+.2f} mV | "
+                f"{s['residual_worst_mv']:+.2f} mV | {s['step_mean_mv']:.3f} mV ({s['step_least_mv']:.3f} mV) | "
+                f"{s['range_sigma']:.1f} sigma | {s['railed']} | {s['gain_rms_percent']:.3f} % | "
+                f"{s['gain_3sigma_percent']:.3f} % |")
+    print()
+    print_table(coarse, coarse_summary, "| Corner | Coarse slices | Raw error, rms | Worst raw error | "
+                f"Trim range (+-{COARSE_RANGE_MV:g} mV) over the rms | Railed trims | Worst residual | Residuals beyond 3.125 mV |",
+                lambda s: f"{s['slices']} | {s['raw_rms_mv']:.2f} mV | {s['raw_worst_mv']:+.2f} mV | "
+                f"{s['range_sigma']:.1f} sigma | {s['railed']} | {s['residual_worst_mv']:+.2f} mV | {s['residual_over']} |")
+
+
+def print_table(groups, summarize, header, cells):
+    """One markdown row a corner: summarize(runs) gives the figures, cells(figures) the row after the corner."""
+    print(header)
+    print("|" + "---|" * header.count(" | ") + "---|")
+    for corner, runs in groups.items():
         try:
-            s = summary(runs)
+            figures = summarize(runs)
         except ValueError as problem:
             sys.exit(f"offset_sweep: {corner}: {problem}")
-        print(f"| {corner} | {s['runs']} | {s['raw_rms_mv']:.2f} mV | {s['raw_worst_mv']:+.2f} mV | {s['residual_worst_mv']:+.2f} mV | "
-              f"{s['step_mean_mv']:.3f} mV ({s['step_least_mv']:.3f} mV) | {s['range_sigma']:.1f} sigma | {s['railed']} | "
-              f"{s['gain_rms_percent']:.3f} % | {s['gain_3sigma_percent']:.3f} % |")
-
+        print(f"| {corner} | {cells(figures)}")
 
 if __name__ == "__main__":
     main()

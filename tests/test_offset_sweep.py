@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from offset_sweep import gain_error_percent, parse, summary
+from offset_sweep import coarse_summary, gain_error_percent, parse, parse_coarse, summary
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "offset_sweep.py"
 LOG = """raw_error_0_mv = {raw}
@@ -17,6 +17,20 @@ dac_step_mv = {step}
 raw_offset_mv = {worst}
 residual_offset_mv = {residual}
 """
+COARSE = """coarse_raw_error_c0_mv = {raw0}
+coarse_residual_error_c0_mv = {res0}
+coarse_trim_code_c0 = {code0}
+coarse_raw_error_c1_mv = {raw1}
+coarse_residual_error_c1_mv = 0.2
+coarse_trim_code_c1 = 30
+coarse_raw_error_c2_mv = -1.0
+coarse_residual_error_c2_mv = -0.4
+coarse_trim_code_c2 = 33
+"""
+
+
+def coarse_log(raw0=10.0, res0=0.5, code0=27, raw1=2.0):
+    return COARSE.format(raw0=raw0, res0=res0, code0=code0, raw1=raw1)
 
 
 def log(raw, step=1.0, code=32, worst=None, residual=0.5, at0=0.1, at33=0.1):
@@ -94,16 +108,53 @@ def sweep(folder):
 def test_table_has_the_gain_columns(tmp_path):
     for sample, at33 in ((1, 1.2375), (2, -1.2375)):
         (tmp_path / f"tt_sample_{sample}").mkdir()
-        (tmp_path / f"tt_sample_{sample}" / "command.log").write_text(log(5.0, at0=0.0, at33=at33))
+        (tmp_path / f"tt_sample_{sample}" / "command.log").write_text(log(5.0, at0=0.0, at33=at33) + coarse_log())
     result = sweep(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[-1].endswith("| 0.300 % | 0.900 % |")
+    fine = [line for line in result.stdout.splitlines() if line.startswith("| tt |")]
+    assert fine[0].endswith("| 0.300 % | 0.900 % |")
 
 
 def test_sample_without_its_log_fails(tmp_path):
     (tmp_path / "tt_sample_1").mkdir()
-    (tmp_path / "tt_sample_1" / "command.log").write_text(log(5.0))
+    (tmp_path / "tt_sample_1" / "command.log").write_text(log(5.0) + coarse_log())
     (tmp_path / "tt_sample_2").mkdir()
     result = sweep(tmp_path)
     assert result.returncode != 0
     assert "tt_sample_2" in result.stderr
+
+
+def test_coarse_figures_known_answer():
+    found = parse_coarse(coarse_log(raw0=-21.0, res0=-1.1, code0=53))
+    assert found["c0"] == {"coarse_raw_error": -21.0, "coarse_residual_error": -1.1, "coarse_trim_code": 53}
+    s = coarse_summary([found, parse_coarse(coarse_log(raw0=38.0, res0=6.9, code0=0, raw1=-5.0))])
+    raws = [-21.0, 2.0, -1.0, 38.0, -5.0, -1.0]
+    rms = math.sqrt(sum(value * value for value in raws) / 6)
+    assert s["slices"] == 6
+    assert s["raw_rms_mv"] == pytest.approx(rms)
+    assert s["range_sigma"] == pytest.approx(48.0 / rms)
+    assert s["railed"] == 1 and s["residual_over"] == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_coarse_worst_keeps_its_sign_in_either_order(order):
+    runs = [parse_coarse(coarse_log(raw0=30.0, res0=-3.3)), parse_coarse(coarse_log(raw0=-40.0, res0=2.9))]
+    s = coarse_summary([runs[i] for i in order])
+    assert s["raw_worst_mv"] == -40.0
+    assert s["residual_worst_mv"] == -3.3
+
+
+@pytest.mark.parametrize("bad", ["", "coarse_raw_error_c0_mv = 3\n", coarse_log(raw0="nan"),
+                                 coarse_log().replace("coarse_trim_code_c1 = 30", "coarse_trim_code_c1 = x")])
+def test_missing_or_garbled_coarse_figures_fail(bad):
+    with pytest.raises(ValueError):
+        parse_coarse(bad)
+
+
+def test_sample_without_coarse_figures_fails(tmp_path):
+    for sample in (1, 2):
+        (tmp_path / f"tt_sample_{sample}").mkdir()
+        (tmp_path / f"tt_sample_{sample}" / "command.log").write_text(log(5.0))
+    result = sweep(tmp_path)
+    assert result.returncode != 0
+    assert "coarse_raw_error_c0_mv is missing" in result.stderr

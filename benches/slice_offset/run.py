@@ -1,4 +1,5 @@
-"""slice_offset: raw and residual offset of a fine slice, and the DAC step error."""
+"""slice_offset: raw and residual offset of a fine slice and of the three coarse
+slices as they sit in the converter, and the fine DAC step error."""
 import os
 import resource
 import sys
@@ -8,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
 from slicemeas import dac_step_error, worst_signed  # noqa: E402
 from slicesim import SliceSim  # noqa: E402
 from slicetrim import THRESHOLDS, offsets, trim, trip  # noqa: E402
+from coarsesim import CoarseSim  # noqa: E402
+from coarsetrim import RAW_SEARCH, RESIDUAL_SEARCH, trim_all, trip_errors  # noqa: E402
 
 
 def main():
@@ -36,16 +39,34 @@ def main():
     finally:
         sim.close()
 
+    # coarse slices: clocked trip points at code 32, the trim search with CAL
+    # high, then the trip points at the codes found
+    coarse = CoarseSim(os.environ["SIGNOFF_DIR"])
+    try:
+        coarse_raw = trip_errors(coarse, RAW_SEARCH)
+        coarse_codes = trim_all(coarse)
+        coarse_residual = trip_errors(coarse, RESIDUAL_SEARCH)
+    finally:
+        coarse.close()
+
     for threshold in sorted(raw):
         label = f"m{-threshold}" if threshold < 0 else str(threshold)
         print(f"raw_error_{label}_mv = {raw[threshold] * 1e3:.3f}")
         print(f"residual_error_{label}_mv = {residual[threshold] * 1e3:.3f}")
     print(f"trim_code = {code}")
     print(f"dac_step_mv = {(trips[63] - trips[0]) / 63 * 1e3:.4f}")
+    for name in sorted(coarse_raw):
+        print(f"coarse_raw_error_{name}_mv = {coarse_raw[name] * 1e3:.3f}")
+        print(f"coarse_residual_error_{name}_mv = {coarse_residual[name] * 1e3:.3f}")
+        print(f"coarse_trim_code_{name} = {coarse_codes[name]}")
     print(f"raw_offset_mv = {worst_signed(raw.values()) * 1e3:.3f}")
-    print(f"residual_offset_mv = {worst_signed(residual.values()) * 1e3:.3f}")
+    print(f"coarse_raw_offset_mv = {worst_signed(coarse_raw.values()) * 1e3:.3f}")
+    print(f"fine_residual_offset_mv = {worst_signed(residual.values()) * 1e3:.3f}")
+    print(f"coarse_residual_offset_mv = {worst_signed(coarse_residual.values()) * 1e3:.3f}")
+    print(f"residual_offset_mv = {worst_signed([*residual.values(), *coarse_residual.values()]) * 1e3:.3f}")
     print(f"dac_step_error_steps = {step_error:.3f}")
     print(f"decisions = {sim.decisions}")
+    print(f"coarse_decisions = {coarse.decisions}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

@@ -13,7 +13,7 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 | muxdrive | c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda vss | shared select driver: selc = cal, sel1 = b and not cal, sel0 = not b and not cal, with b = c2 or not c0, and each selXb the complement of selX with its edges aligned. Not break-before-make, because the MUXes switch tap follower outputs. The coarse MUXes have their own driver with c0 tied high and c2 low |
 | refmux | tap0p tap0n tap1p tap1n vrcm sel0 sel0b sel1 sel1b selc selcb refp refn vdda vss | transmission gates from tap follower outputs straight onto the slice's stage-1 reference gates: the tap0 pair, the tap1 pair or vrcm on both outputs. Each PMOS has its own well, tied to its tap. Four 3.4 fF MIM capacitors couple the select edges into refp and refn in the direction of the step |
 | preamp | sigp sign refp refn outp outn trima trimb rst vbn vdda vss, params: coarse | differential difference stage 1 and plain stage 2, both outputs shorted while rst is high. trima and trimb are the sources of the signal pair, fed by the trim DAC. coarse=1 (the coarse slices) doubles the stage-1 current on half the degeneration resistance and a 3.75 kohm load (6.6 kohm in the fine slices) |
-| trimdac | d0 d1 d2 d3 d4 d5 cal outa outb vbn vdda vss, params: coarse | 6-bit binary current DAC, d5 the MSB, mid-code 32. A higher code raises the slice's trip point. Units of 50 nA, 100 nA with coarse=1, so the step is about 1 mV in either preamplifier. With cal high a half unit moves from outb to outa, which puts the trip point half a step lower than with cal low, so the search in calibration leaves at most half a step in conversion |
+| trimdac | d0 d1 d2 d3 d4 d5 cal outa outb vbn vdda vss, params: coarse | 6-bit binary current DAC, d5 the MSB, mid-code 32. A higher code raises the slice's trip point. Units of 50 nA, so the step is about 1 mV in the fine preamplifier; 150 nA with coarse=1, about 1.5 mV in the coarse one, whose offset before trim is larger (doc/notes/coarse-slice-offset.md). With cal high a half unit moves from outb to outa, which puts the trip point half a step lower than with cal low, so the search in calibration leaves at most half a step in conversion |
 | strongarm | inp inn outp outn clk vdda vss | evaluates while clk is high, both outputs high while it is low |
 | srlatch | sb rb q qb vdda vss | NAND latch with active-low set and reset |
 | slice (not a listed cell) | sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 cal q latp latn vbn vdda vss, params: coarse | coarse passes to the preamplifier and the trim DAC, and cal to the trim DAC (the top level's cal). q is high when v(sigp) − v(sign) > v(refp) − v(refn) at the clk edge. latp and latn are the StrongARM outputs, both high while clk is low |

@@ -62,7 +62,7 @@ Twice the stage-1 current on half the load and degeneration resistance keeps the
 
 Switching each signal source to the reference source on its side is the better memory fix on paper: near the trip point both sit at the same level, so nothing lags at release and the steady trip lands on 16.0 LSB. But while the switches are closed the comparison is made by two undegenerated pairs whose tails the trim DAC cannot unbalance, and the latch fires too soon after release for the degenerated stage to take over, so the trim has no effect. Released earlier, the switches open while the line is still moving at ss_cold, and the slice then read 0 up to 20 LSB.
 
-The coarse slices now take `coarse=1` (design/preamp.sp, design/trimdac.sp): half tails of 60 uA (w=48u l=1u), 10 kOhm degeneration, 3.75 kOhm loads, pairs of w=32u l=1u and 100 nA DAC units. coarse_step gives -1.36 LSB at tt, -0.80 LSB at ss_cold and +0.80 LSB at ff_hot (`signoff sim signoff/ancsub.toml coarse_step`, schematic). The VDDA power of the adc bench at tt rose from 11.32 mW to 11.91 mW (limit 12 mW).
+The coarse slices now take `coarse=1` (design/preamp.sp, design/trimdac.sp): half tails of 60 uA (w=48u l=1u), 10 kOhm degeneration, 3.75 kOhm loads, pairs of w=32u l=1u and 100 nA DAC units (the units are now 150 nA and the half tails w=46.8u, doc/notes/coarse-slice-offset.md). coarse_step gives -1.36 LSB at tt, -0.80 LSB at ss_cold and +0.80 LSB at ff_hot (`signoff sim signoff/ancsub.toml coarse_step`, schematic). The VDDA power of the adc bench at tt rose from 11.32 mW to 11.91 mW (limit 12 mW).
 
 The T/H clock matters here as well. Gating the bootstraps' clock with cal through a pass gate in the T/H delayed the start of tracking and cost 0.37 LSB at tt, and a copy of p1's NAND with cal as a fourth input loaded the slow bbd node and moved p1 55 ps later (0.47 LSB). The T/H now takes p1t, p1's last stage made a NOR with cal, whose edges reach the switch gates within 15 ps of the old ones (doc/notes/th-cal-tie.md).
 
