@@ -4,7 +4,7 @@
 
 The residual offset row covers every slice, but slice_offset measured one fine slice only, so no coarse slice's offset before or after trim was measured. The adc bench judges codes, where the three-LSB over-range absorbs a coarse error of a few millivolts, and it printed the coarse trim codes without a limit.
 
-A hand bench of coarse slice c1 as it sits in the converter (its own slice and MUX instance lines, the VRCM tap follower, the coarse select driver, both signal followers from held inputs at 0.21 V, the bias cell, the ladder, the clock generator from an 800 MHz CLK4X; schematic, kit mismatch, one sample) gave an offset before trim of +35 mV at tt and +57 mV at ff_hot, a trim search at zero input with CAL high that ended on code 0, and a residual of +3.75 mV at tt and +22.5 mV at ff_hot. Over 8 mismatch samples at tt the 24 coarse offsets before trim of that bench, each slice compared with zero on the VRCM follower, were 16.2 mV rms (-25 mV to +35 mV), against a trim range of 32 units of about 1 mV either way.
+A hand bench of coarse slice c1 as it sits in the converter, not kept in the project (its own slice and MUX instance lines, the VRCM tap follower, the coarse select driver, both signal followers from held inputs at 0.21 V, the bias cell, the ladder, the clock generator from an 800 MHz CLK4X; schematic, kit mismatch, one sample) gave an offset before trim of +35 mV at tt and +57 mV at ff_hot, a trim search at zero input with CAL high that ended on code 0, and a residual of +3.75 mV at tt and +22.5 mV at ff_hot. Over 8 mismatch samples at tt the 24 coarse offsets before trim of that bench, each slice compared with zero on the VRCM follower, were 16.2 mV rms (-25 mV to +35 mV), against a trim range of 32 units of about 1 mV either way.
 
 slice_offset now measures the three coarse slices too (scripts/coarsesim.py, scripts/coarsetrim.py; the bench below). With the coarse trim DAC as it was (100 nA units, 1 mV steps at tt) its 8 mismatch samples a corner gave (`signoff sim signoff/ancsub.toml slice_offset --corner tt,ff_hot --samples 8`, schematic; its own draws, which differ from those of the hand bench):
 
