@@ -2,13 +2,11 @@
 
 The slices, their reference MUXes and the coarse select driver are the
 converter's instance lines. They are fed by the ladder between 0.41625 V and
-0.00375 V through the tap followers of t17, t33 (VRCM) and t49, and by both
-signal followers from held levels at 0.21 V common mode, and clocked by the
-converter's clock generator from an 800 MHz CLK4X. Swap enable, swap and the
-fine-line loads sit on the signal lines as in the converter. Each decision is
-one reset and a transient of two sample periods with the same input in both;
-the second decision is read just before the third coarse latch clock, where the
-SR latch still holds it.
+0.00375 V through the tap followers of t17, t33 (VRCM) and t49, each slice by
+its own pair of signal followers from held levels at 0.21 V common mode, and
+they are clocked by the converter's clock generator from an 800 MHz CLK4X. The
+whole measurement is one transient that pauses after every coarse latch clock
+to read the SR latches and to alter the inputs, CAL and the trim pins.
 """
 import os
 import re
@@ -130,9 +128,7 @@ class CoarseSim(NgspiceSession):
                                     root=ROOT, clocks=CLOCKS.format(), inputs=inputs, trims=TRIM_PINS))
         super().__init__(deck, "coarse_tb.log")
         self.decisions = 0
-        self.samples = 0
         self.state = {"x": dict.fromkeys(SLICES, 0.0), "cal": 0, "codes": dict.fromkeys(SLICES, 32)}
-        self.clock = None
         # the first sample decides on the operating point's input; it is not used
         self.command(["save ckc c0 c1 c2", "stop when time > 3n", "tran 100p 2u 0 100p"])
         self.clock = self.last_clock()
@@ -161,7 +157,6 @@ class CoarseSim(NgspiceSession):
 
     def step(self, stop):
         self.command(["delete all", f"stop when time > {stop!r}", "resume"])
-        self.samples += 1
 
     def sample(self):
         """Run to the read phase of the next latch clock and return the decisions."""

@@ -4,8 +4,8 @@ The three slices have their own inputs, so each sample of the coarse testbench
 serves one step of all three searches."""
 from coarsesim import LSB, SLICES, THRESHOLD_LSB
 
-# A raw search starts 64 mV either side of the threshold and ends within 1 mV;
-# a residual search starts 4 mV either side and ends within 0.25 mV.
+# A raw search starts 64 mV either side of the threshold and finds the trip
+# point to within 1 mV; a residual search starts 4 mV either side, 0.125 mV.
 RAW_SEARCH = (0.064, 6)
 RESIDUAL_SEARCH = (0.004, 5)
 MOVES = 3
@@ -58,7 +58,6 @@ def find_trips(decide, centres, half_width, steps, moves=MOVES):
             moved[name] = (low - width, low) if side < 0 else (high, high + width)
         intervals = moved
         steps += 1
-    return trips
 
 
 def trip_errors(sim, search):

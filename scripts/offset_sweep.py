@@ -14,6 +14,7 @@ GAIN_THRESHOLD_LSB = 33
 # coarse trim DAC: 32 steps of 1.5 mV either way at tt (design/trimdac.sp), not measured
 COARSE_RANGE_MV = 48.0
 COARSE_SLICES = ("c0", "c1", "c2")
+RESIDUAL_LIMIT_MV = 3.125
 FIGURES = ("raw_error_0_mv", "residual_error_0_mv", "residual_error_33_mv", "raw_offset_mv", "residual_offset_mv",
            "dac_step_mv", "trim_code")
 
@@ -64,7 +65,7 @@ def coarse_summary(runs):
         "raw_worst_mv": max(raw, key=abs),
         "residual_worst_mv": max((values["coarse_residual_error"] for values in slices), key=abs),
         "railed": sum(values["coarse_trim_code"] in (0, 63) for values in slices),
-        "residual_over": sum(abs(values["coarse_residual_error"]) > 3.125 for values in slices),
+        "residual_over": sum(abs(values["coarse_residual_error"]) > RESIDUAL_LIMIT_MV for values in slices),
         "range_sigma": COARSE_RANGE_MV / rms if rms else math.inf,
     }
 
@@ -126,7 +127,8 @@ def main():
                 f"{s['gain_3sigma_percent']:.3f} % |")
     print()
     print_table(coarse, coarse_summary, "| Corner | Coarse slices | Raw error, rms | Worst raw error | "
-                f"Trim range (+-{COARSE_RANGE_MV:g} mV) over the rms | Railed trims | Worst residual | Residuals beyond 3.125 mV |",
+                f"Trim range (+-{COARSE_RANGE_MV:g} mV) over the rms | Railed trims | Worst residual | "
+                f"Residuals beyond {RESIDUAL_LIMIT_MV:g} mV |",
                 lambda s: f"{s['slices']} | {s['raw_rms_mv']:.2f} mV | {s['raw_worst_mv']:+.2f} mV | "
                 f"{s['range_sigma']:.1f} sigma | {s['railed']} | {s['residual_worst_mv']:+.2f} mV | {s['residual_over']} |")
 
@@ -141,6 +143,7 @@ def print_table(groups, summarize, header, cells):
         except ValueError as problem:
             sys.exit(f"offset_sweep: {corner}: {problem}")
         print(f"| {corner} | {cells(figures)}")
+
 
 if __name__ == "__main__":
     main()

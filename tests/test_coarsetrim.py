@@ -112,7 +112,6 @@ class Printer(coarsesim.CoarseSim):
         self.text = text
         self.time = now
         self.clock = 1e-9
-        self.samples = 0
 
     def command(self, lines):
         joined = "\n".join(lines)
