@@ -23,7 +23,7 @@ rsn sn vinn 50
 vmid mid 0 0.21
 rmid mid vrcm 800
 
-xclk clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
+xclk clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd 0 clockgen
 xth vinp vinn holdp holdn p1t cal vrcm vdda 0 th
 xfp holdp outp vbp vdda 0 follower m=16
 xfn holdn outn vbp vdda 0 follower m=16

@@ -30,7 +30,7 @@
 * bias, clocks, swap enable and MUX selects; the coarse MUXes take their own
 * driver with b held low, so they switch only between their pair and VRCM
 xbias ibias vbn vbp vdda vss bias
-xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd vss clockgen
+xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd vss clockgen
 xswen lc0p lc0n lc1p lc1n lc2p lc2n p1 cal swen vdda vss swenable
 xselfine c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda vss muxdrive
 xselcoarse vdda vss cal csel0 csel0b csel1 csel1b cselc cselcb vdda vss muxdrive

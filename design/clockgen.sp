@@ -1,6 +1,6 @@
 * Clock generator, CLK4X to four 1.25 ns phases and the latch clocks
 
-.subckt clockgen clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd vss
+.subckt clockgen clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd vss
 
 * clock input buffer
 xmn1 ckb clk4x vss vss sg13_lv_nmos w=0.5u l=0.13u  $ small load on the clock source
@@ -147,13 +147,20 @@ xmp106 xn cal xn_p vddd sg13_lv_pmos w=2u l=0.13u
 xmn107 x xn vss vss sg13_lv_nmos w=1u l=0.13u
 xmp108 x xn vddd vddd sg13_lv_pmos w=2u l=0.13u
 
-* x delayed, so ckc rises with p2
-xmn109 xd0 x vss vss sg13_lv_nmos w=0.3u l=0.3u  $ slow stage
-xmp110 xd0 x vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xcd2 xd0 vss cap_cmim w=1.85u l=1.85u  $ MIM load sets the delay
-xmn111 xd1 xd0 vss vss sg13_lv_nmos w=0.3u l=0.3u
-xmp112 xd1 xd0 vddd vddd sg13_lv_pmos w=0.6u l=0.3u
-xcd3 xd1 vss cap_cmim w=1.85u l=1.85u
+* x delayed, so ckc rises with p2. The delay sets how long the coarse
+* preamplifiers amplify before their latches fire (rstc falls on x). Inverter
+* chains loaded with MIM gave 0.33 ns at tt, 0.47 ns at ss_cold and 0.25 ns at
+* ff_hot, and at ff_hot the coarse stage-2 and latch offsets then reached the
+* input at 19 mV rms. Here a sink mirrored from vbn (IBIAS) discharges xd0, so
+* the delay is C (VDD - Vm) / I, where the MIM and the supply move in opposite
+* directions across the corners: 0.44, 0.48 and 0.44 ns from rstc to ckc at
+* tt, ss_cold and ff_hot (doc/notes/coarse-slice-offset.md).
+xmn109 xd0 vbn vss vss sg13_lv_nmos w=18u l=1u  $ l of the bias cell's diode; its source on xn halved the current
+xmp110 xd0 x vddd vddd sg13_lv_pmos w=1u l=0.13u  $ holds xd0 up against the sink while x is low
+xcd2 xd0 vss cap_cmim w=1.14u l=1.14u  $ least MIM: the sink's own drain is most of the load
+xmn111 xd1 xd0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp112 xd1 xd0 vddd vddd sg13_lv_pmos w=1u l=0.13u
+xcd3 xd0 vss cap_cmim w=1.14u l=1.14u
 xmn117 x04_b xd1 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ restores the slow edge
 xmp118 x04_b xd1 vddd vddd sg13_lv_pmos w=1u l=0.13u
 xmn119 x04 x04_b vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -3,7 +3,7 @@
 * coarse=1 doubles the stage-1 current on half the degeneration, which keeps
 * the stage-1 gain and halves the time that a source turned off by a
 * full-scale step needs to catch up (doc/notes/preamp-source-memory.md); its
-* trim DAC steps 1.5 mV rather than 1 mV.
+* trim DAC steps 1.9 mV rather than 1 mV.
 .subckt preamp sigp sign refp refn outp outn trima trimb rst vbn vdda vss params: coarse=0
 * signal pair, sources at trima and trimb
 * l=1u in weak inversion keeps VGS near 0.4 V at ss_cold under the low gate.
@@ -17,19 +17,19 @@ xdegsig trima trimb vss rppd w={coarse ? 1u : 2u} l={coarse ? 37.5u : 150u} b=0
 * Fine: l=2u for four times the area of an l=1u mirror, because half-tail
 * mismatch times the degeneration is the largest raw offset term. Coarse:
 * l=1u, which puts less drain capacitance on the source node per amp, and a
-* trim range 1.5 times the fine one covers the larger offset. w=46.8u rather
-* than 48u hands the trim DAC's 150 nA units their current: the slice draws
-* what it drew with 100 nA units (the three within 0.5 uA at tt, operating
-* point).
-xtail1 trima vbn vss vss sg13_lv_nmos w={coarse ? 46.8u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
-xtail2 trimb vbn vss vss sg13_lv_nmos w={coarse ? 46.8u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
+* trim range 1.9 times the fine one covers the larger offset. w=45.85u rather
+* than 48u hands the trim DAC's 190 nA units their current: a deck of the three
+* coarse slices drew 10 uA less from VDDA at tt than with 150 nA units and
+* w=46.8u (transient over four periods).
+xtail1 trima vbn vss vss sg13_lv_nmos w={coarse ? 45.85u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
+xtail2 trimb vbn vss vss sg13_lv_nmos w={coarse ? 45.85u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
 
 * reference pair, identical
 xref1 s1p refp refa vss sg13_lv_nmos w={coarse ? 32u : 16u} l=1u ng={coarse ? 4 : 2}
 xref2 s1n refn refb vss sg13_lv_nmos w={coarse ? 32u : 16u} l=1u ng={coarse ? 4 : 2}
 xdegref refa refb vss rppd w={coarse ? 1u : 2u} l={coarse ? 37.5u : 150u} b=0
-xtail3 refa vbn vss vss sg13_lv_nmos w={coarse ? 46.8u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
-xtail4 refb vbn vss vss sg13_lv_nmos w={coarse ? 46.8u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
+xtail3 refa vbn vss vss sg13_lv_nmos w={coarse ? 45.85u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
+xtail4 refb vbn vss vss sg13_lv_nmos w={coarse ? 45.85u : 32u} l={coarse ? 1u : 2u} ng={coarse ? 6 : 4}
 
 * The trim DAC adds 32.5 units to each signal half tail at mid-code in
 * conversion. A replica of its reference adds the same to each reference half
@@ -37,7 +37,7 @@ xtail4 refb vbn vss vss sg13_lv_nmos w={coarse ? 46.8u : 32u} l={coarse ? 1u : 2
 * moves the trip point at the top threshold by about 2.5 mV.
 xrsink rpref vbn vss vss sg13_lv_nmos w=1.6u l=2u ng=2
 xrpdio rpref rpref vdda vdda sg13_lv_pmos w=2u l=1u
-xrpcopy rnref rpref vdda vdda sg13_lv_pmos w={coarse ? 4.8u : 1.6u} l=1u
+xrpcopy rnref rpref vdda vdda sg13_lv_pmos w={coarse ? 6.08u : 1.6u} l=1u
 xrndio rnref rnref vss vss sg13_lv_nmos w=16u l=16u ng=16
 xrunit1 refa rnref vss vss sg13_lv_nmos w=32u l=16u ng=32
 xrunit2 refb rnref vss vss sg13_lv_nmos w=32u l=16u ng=32

@@ -3,16 +3,18 @@
 * A higher code pulls more current from outb (the sign device's source), which
 * raises the trip point. The fixed unit on outa makes code 32 balanced.
 .subckt trimdac d0 d1 d2 d3 d4 d5 cal outa outb vbn vdda vss params: coarse=0
-* local reference, 0.8 uA into 16 units (2.4 uA coarse)
+* local reference, 0.8 uA into 16 units (3.04 uA coarse)
 xsink pref vbn vss vss sg13_lv_nmos w=1.6u l=2u ng=2
 xpdio pref pref vdda vdda sg13_lv_pmos w=2u l=1u
-xpcopy nref pref vdda vdda sg13_lv_pmos w={coarse ? 4.8u : 1.6u} l=1u
+xpcopy nref pref vdda vdda sg13_lv_pmos w={coarse ? 6.08u : 1.6u} l=1u
 * 50 nA a unit, so a step is 1 mV on the 20 kohm degeneration. A coarse slice
-* decides 0.33 ns after its reset ends, so its stage-2 and latch offsets reach
-* the input almost whole (up to 19 mV rms at ff_hot): 150 nA units on its
-* 10 kohm give 1.5 mV steps and a range of +-48 mV at tt. 2 mV steps covered
-* more but left half a step more of residual (-3.6 mV at +-16 LSB in two
-* samples, doc/notes/coarse-slice-offset.md). At 150 nA the same devices stay
+* latches 0.44 ns after its reset ends, so its stage-2 and latch offsets reach
+* the input at about 10 mV rms (12 mV at ff_hot): 190 nA units on its 10 kohm
+* give 1.9 mV steps and a range of about +-61 mV at tt (+-64 mV at ff_hot),
+* which takes an offset before trim of 57 mV with a quarter LSB to spare
+* (coarse_reach). The residual is not monotonic in the step: one ss_cold
+* sample left -3.4 mV with 1.75 mV steps and -2.6 mV with 1.9 mV
+* (doc/notes/coarse-slice-offset.md). At 190 nA the same devices stay
 * saturated, with the same drain capacitance on the preamplifier's source
 * nodes; units twice as wide moved the coarse trip after a full-scale step
 * from -0.80 LSB to -2.11 LSB at ss_cold (coarse_step).

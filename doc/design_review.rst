@@ -182,3 +182,8 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - serious
      - Coarse trim steps of 1.5 mV (±48 mV).
      - ancsub:spec:residual_offset, coarse slices at their thresholds
+   * - 35
+     - At ff_hot the reset-to-latch gap was 0.25 ns, and a +57 mV coarse offset exceeded the trim's reach.
+     - serious
+     - IBIAS-referenced gap, 0.44 to 0.48 ns; 1.9 mV coarse steps.
+     - coarse_reach, own rows (±57 mV planted, ff_hot); residual_offset

@@ -63,13 +63,13 @@ xtap49 t49 r49 vbp vdda 0 follower m=1
 
 * the converter's coarse instance lines
 xmuxc0 r17 r49 r17 r49 r33 csel0 csel0b csel1 csel1b cselc cselcb rc0p rc0n vdda 0 refmux
-xslicec0 line0p line0n rc0p rc0n rstc ckc dc0_0 dc0_1 dc0_2 dc0_3 dc0_4 dc0_5 cal c0 lc0p lc0n vbn vdda 0 slice coarse=1
+xslicec0 {sig0p} line0n rc0p rc0n rstc ckc dc0_0 dc0_1 dc0_2 dc0_3 dc0_4 dc0_5 cal c0 lc0p lc0n vbn vdda 0 slice coarse=1
 xmuxc1 r33 r33 r33 r33 r33 csel0 csel0b csel1 csel1b cselc cselcb rc1p rc1n vdda 0 refmux
-xslicec1 line1p line1n rc1p rc1n rstc ckc dc1_0 dc1_1 dc1_2 dc1_3 dc1_4 dc1_5 cal c1 lc1p lc1n vbn vdda 0 slice coarse=1
+xslicec1 {sig1p} line1n rc1p rc1n rstc ckc dc1_0 dc1_1 dc1_2 dc1_3 dc1_4 dc1_5 cal c1 lc1p lc1n vbn vdda 0 slice coarse=1
 xmuxc2 r49 r17 r49 r17 r33 csel0 csel0b csel1 csel1b cselc cselcb rc2p rc2n vdda 0 refmux
-xslicec2 line2p line2n rc2p rc2n rstc ckc dc2_0 dc2_1 dc2_2 dc2_3 dc2_4 dc2_5 cal c2 lc2p lc2n vbn vdda 0 slice coarse=1
+xslicec2 {sig2p} line2n rc2p rc2n rstc ckc dc2_0 dc2_1 dc2_2 dc2_3 dc2_4 dc2_5 cal c2 lc2p lc2n vbn vdda 0 slice coarse=1
 {trims}
-
+{plants}
 * the converter's wire estimates on these nodes, and the clock loads of the
 * fine bank, the swap enable and the controller
 xcwvbn vbn 0 cparasitic c=200f
@@ -118,14 +118,25 @@ class CoarseSim(NgspiceSession):
     input, CAL and the trim codes change by alter before it resumes.
     """
 
-    def __init__(self, folder):
+    def __init__(self, folder, planted=None):
+        """planted maps a slice to an offset in volts, a source in series with
+        its signal input that moves its trip point by that much, in calibration
+        and conversion alike; a bench's stand-in for a large mismatch."""
         folder = Path(folder)
+        planted = dict(planted or {})
+        unknown = set(planted) - set(SLICES)
+        if unknown:
+            raise ValueError(f"no coarse slice {sorted(unknown)}")
+        pins = {f"sig{k}p": f"plant{k}p" if name in planted else f"line{k}p" for k, name in enumerate(SLICES)}
+        plants = "".join(f"vplant{k} line{k}p plant{k}p {planted[name]!r}\n"
+                         for k, name in enumerate(SLICES) if name in planted)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vddd = float(os.environ["SIGNOFF_VDDD"])
         deck = folder / "coarse_tb.sp"
         inputs = INPUTS.format(hold=HOLD)
         deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                    root=ROOT, clocks=CLOCKS.format(), inputs=inputs, trims=TRIM_PINS))
+                                    root=ROOT, clocks=CLOCKS.format(), inputs=inputs, trims=TRIM_PINS,
+                                    plants=plants, **pins))
         super().__init__(deck, "coarse_tb.log")
         self.decisions = 0
         self.state = {"x": dict.fromkeys(SLICES, 0.0), "cal": 0, "codes": dict.fromkeys(SLICES, 32)}

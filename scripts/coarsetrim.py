@@ -80,3 +80,25 @@ def trim_all(sim, bits=6):
         codes = {name: trial[name] if reads[name] else codes[name] for name in SLICES}
     sim.set(cal=False, codes=codes)
     return codes
+
+
+def trip_errors_at_code(sim, code, guesses, half_width=0.032, steps=6):
+    """Trip point less the threshold (volts) of each coarse slice with every
+    trim at one code, CAL low; the search starts about each slice's guess."""
+    sim.set(cal=False, codes=dict.fromkeys(SLICES, code))
+    centres = {name: THRESHOLD_LSB[name] * LSB + guesses[name] for name in SLICES}
+    trips = find_trips(lambda xs: sim.read(xs=xs, cal=False), centres, half_width, steps)
+    return {name: trips[name] - THRESHOLD_LSB[name] * LSB for name in SLICES}
+
+
+def reach_margins(lowest, highest):
+    """How far each slice's trim reaches past its threshold (volts): the trip
+    error at code 0 must lie below zero and that at code 63 above it, so the
+    margin is the smaller of -lowest and highest. Negative where the trim
+    cannot bring the trip point to the threshold."""
+    if set(lowest) != set(SLICES) or set(highest) != set(SLICES):
+        raise ValueError(f"trip errors of {sorted(lowest)} and {sorted(highest)}, not of {list(SLICES)}")
+    for name in SLICES:
+        if not lowest[name] < highest[name]:
+            raise ValueError(f"{name}: trip at code 0 ({lowest[name]!r}) not below that at code 63 ({highest[name]!r})")
+    return {name: min(-lowest[name], highest[name]) for name in SLICES}

@@ -18,7 +18,7 @@ xbias ibias vbn vbp vdda 0 bias
 vclk clks 0 pulse(0 {{vddd}} 0.2n 50p 50p 575p 1.25n)
 rclk clks clk4x 50
 vcal cal 0 0
-xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd 0 clockgen
+xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd 0 clockgen
 """
 
 # From the input resistors on: the ladder taps, tap followers and coarse MUXes,

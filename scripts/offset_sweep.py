@@ -11,8 +11,8 @@ from pathlib import Path
 STEPS_EACH_WAY = 32
 LSB_MV = 12.5
 GAIN_THRESHOLD_LSB = 33
-# coarse trim DAC: 32 steps of 1.5 mV either way at tt (design/trimdac.sp), not measured
-COARSE_RANGE_MV = 48.0
+# coarse trim DAC: 32 steps of 1.9 mV either way at tt (design/trimdac.sp), not measured
+COARSE_RANGE_MV = 60.8
 COARSE_SLICES = ("c0", "c1", "c2")
 RESIDUAL_LIMIT_MV = 3.125
 FIGURES = ("raw_error_0_mv", "residual_error_0_mv", "residual_error_33_mv", "raw_offset_mv", "residual_offset_mv",

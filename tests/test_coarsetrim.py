@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import coarsesim  # noqa: E402
 from coarsesim import LSB, SLICES, THRESHOLD_LSB  # noqa: E402
-from coarsetrim import RAW_SEARCH, RESIDUAL_SEARCH, find_trips, trim_all, trip_errors  # noqa: E402
+from coarsetrim import (RAW_SEARCH, RESIDUAL_SEARCH, find_trips, reach_margins, trim_all,  # noqa: E402
+                        trip_errors, trip_errors_at_code)
 
 STEP = 0.002
 
@@ -140,3 +141,54 @@ def test_trim_pins_start_at_code_32():
     assert len(pins) == 18
     for name, bit, value in pins:
         assert value == ("{vddd}" if bit == "5" else "0")
+
+
+def test_trips_at_the_end_codes_known_answer():
+    # 32 steps of 2 mV either way: code 0 trips 64 mV lower, code 63 62 mV higher
+    raw = {"c0": -0.0213, "c1": 0.0382, "c2": 0.0051}
+    sim = FakeCoarse(raw)
+    low = trip_errors_at_code(sim, 0, {name: raw[name] - 0.060 for name in SLICES})
+    high = trip_errors_at_code(sim, 63, {name: raw[name] + 0.060 for name in SLICES})
+    for name in SLICES:
+        assert low[name] == pytest.approx(raw[name] - 0.064, abs=0.6e-3)
+        assert high[name] == pytest.approx(raw[name] + 0.062, abs=0.6e-3)
+    assert sim.state["cal"] is False and sim.state["codes"] == dict.fromkeys(SLICES, 63)
+
+
+def test_reach_margins_known_answer_and_sign():
+    # c1's offset of +57 mV with 1.5 mV steps: code 0 leaves it 9 mV above the
+    # threshold, so its trim cannot reach; c0 reaches 20 mV down and 30 mV up
+    low = {"c0": -0.020, "c1": 0.009, "c2": -0.045}
+    high = {"c0": 0.030, "c1": 0.102, "c2": 0.051}
+    margins = reach_margins(low, high)
+    assert margins["c0"] == pytest.approx(0.020)
+    assert margins["c1"] == pytest.approx(-0.009)
+    assert margins["c2"] == pytest.approx(0.045)
+    # the same figures with the sides of c0 exchanged pick the other side
+    assert reach_margins({**low, "c0": -0.030}, {**high, "c0": 0.020})["c0"] == pytest.approx(0.020)
+
+
+def test_reach_margins_refuse_swapped_or_missing_slices():
+    low = {"c0": -0.020, "c1": -0.030, "c2": -0.045}
+    high = {"c0": 0.030, "c1": 0.040, "c2": 0.051}
+    with pytest.raises(ValueError):
+        reach_margins(high, low)
+    with pytest.raises(ValueError):
+        reach_margins({"c0": -0.02, "c1": -0.03}, high)
+
+
+def test_planted_offset_sits_in_series_with_one_input(tmp_path, monkeypatch):
+    monkeypatch.setattr(coarsesim.NgspiceSession, "__init__", lambda self, deck, log: None)
+    monkeypatch.setattr(coarsesim.CoarseSim, "command", lambda self, lines: "")
+    for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.32",
+                       "SIGNOFF_VDDD": "1.32"}.items():
+        monkeypatch.setenv(key, value)
+    with pytest.raises(RuntimeError):
+        coarsesim.CoarseSim(tmp_path, planted={"c1": 0.057})
+    deck = (tmp_path / "coarse_tb.sp").read_text()
+    # the source lowers the slice's input by 57 mV, so its trip point rises by 57 mV
+    assert "vplant1 line1p plant1p 0.057\n" in deck
+    assert "\nxslicec1 plant1p line1n " in deck
+    assert "\nxslicec0 line0p line0n " in deck and "vplant0" not in deck
+    with pytest.raises(ValueError):
+        coarsesim.CoarseSim(tmp_path, planted={"c3": 0.057})

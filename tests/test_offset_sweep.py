@@ -132,7 +132,7 @@ def test_coarse_figures_known_answer():
     rms = math.sqrt(sum(value * value for value in raws) / 6)
     assert s["slices"] == 6
     assert s["raw_rms_mv"] == pytest.approx(rms)
-    assert s["range_sigma"] == pytest.approx(48.0 / rms)
+    assert s["range_sigma"] == pytest.approx(60.8 / rms)
     assert s["railed"] == 1 and s["residual_over"] == 1
 
 

@@ -19,7 +19,7 @@ Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitiz
 
 ## Results at tt
 
-Every figure below is from the schematic (no layout exists yet) and, unless a row says otherwise, from a `.ci/run` of a clean clone of commit fda022e with an empty HOME, which runs the stock ngspice 45 (the design is that of this commit). The typical conversion meets its rows, with mismatch too, except the residual offset, which leaves ±3.125 mV in 2 of 30 mismatch samples of the fine slice at every corner (worst +4.44 mV at tt, make offset-sweep, schematic); the coarse slices stay within it in the 8 samples of every corner (±1.625 mV at tt, -2.625 mV worst at ff_hot, slice_offset, schematic). What is not met stands in signoff/pending.
+Every figure below is from the schematic (no layout exists yet) and, unless a row says otherwise, from a `.ci/run` of a clean clone of commit fda022e with an empty HOME, which runs the stock ngspice 45 (the design is that of this commit). The typical conversion meets its rows, with mismatch too, except the residual offset, which leaves ±3.125 mV in 2 of 30 mismatch samples of the fine slice at every corner (worst +4.44 mV at tt, make offset-sweep, schematic); the coarse slices stay within it in the 8 samples of every corner (±1.875 mV at tt, ±2.625 mV worst at ss_cold, slice_offset, schematic, `signoff sim` of the head). What is not met stands in signoff/pending.
 
 | Figure | Value at tt | Limit | Run | Source |
 |---|---|---|---|---|
@@ -31,8 +31,9 @@ Every figure below is from the schematic (no layout exists yet) and, unless a ro
 | Coarse trims against the fine ones, no mismatch | 2 codes (coarse 32, fine 34) | 2 codes (design review) | adc | schematic |
 | Coarse trip at ±16 LSB right after a full-scale input of the other sign, less the threshold | +0.23 LSB (-0.80 ss_cold, +0.14 ff_hot) | ±1.5 LSB (own row) | coarse_step | schematic |
 | Residual offset after trim of the fine slice, worst of -2, 0, 16, 17, 33 LSB | -1.94 mV to +1.81 mV over 8 seeds (-2.44 mV worst of every corner over those 8 seeds; up to +4.44 mV in the 30-sample sweep) | ±3.125 mV | slice_offset, 8 mismatch samples | schematic |
-| Residual offset of the three coarse slices at their thresholds | -1.625 mV to +1.625 mV over 8 seeds (-2.625 mV worst of every corner) | ±3.125 mV | slice_offset | schematic |
-| Offset before trim | fine -14.5 mV to +8.5 mV, coarse 11.7 mV rms (-23 mV to +21 mV; 19.2 mV rms at ff_hot, no trim railed) over 8 seeds (reported) | ±25 mV (stretch, fine) | slice_offset | schematic |
+| Residual offset of the three coarse slices at their thresholds | -1.875 mV to +1.875 mV over 8 seeds (±2.625 mV worst of every corner, ss_cold) | ±3.125 mV | slice_offset (`signoff sim`, 8 samples a corner, design of the head) | schematic |
+| Coarse trim's reach past the threshold with ±57 mV before trim planted, ff_hot | 4.5 mV, residual -1.125 mV | 3.125 mV, ±3.125 mV (own rows) | coarse_reach (`signoff sim`, design of the head) | schematic |
+| Offset before trim | fine -14.5 mV to +8.5 mV, coarse 10.3 mV rms (-21 mV to +17 mV; 11.9 mV rms at ff_hot, no trim railed; `signoff sim`, design of the head) over 8 seeds (reported) | ±25 mV (stretch, fine) | slice_offset | schematic |
 | Wrong decisions 1 mV from the trip point after full scale | 0 in 4 seeds | 0 | slice_decision | schematic |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.9 dBc (-64.1 at ss_cold, -66.4 at ff_hot) | -50 dBc | th_thd | schematic |
 | Held error against the source over steps up to full scale, converter's clocks | 1.42 mV (5.07 mV at ss_cold, 0.33 mV at ff_hot) | 3.125 mV (own row) | th_acquisition | schematic |

@@ -13,11 +13,11 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 | muxdrive | c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda vss | shared select driver: selc = cal, sel1 = b and not cal, sel0 = not b and not cal, with b = c2 or not c0, and each selXb the complement of selX with its edges aligned. Not break-before-make, because the MUXes switch tap follower outputs. The coarse MUXes have their own driver with c0 tied high and c2 low |
 | refmux | tap0p tap0n tap1p tap1n vrcm sel0 sel0b sel1 sel1b selc selcb refp refn vdda vss | transmission gates from tap follower outputs straight onto the slice's stage-1 reference gates: the tap0 pair, the tap1 pair or vrcm on both outputs. Each PMOS has its own well, tied to its tap. Four 3.4 fF MIM capacitors couple the select edges into refp and refn in the direction of the step |
 | preamp | sigp sign refp refn outp outn trima trimb rst vbn vdda vss, params: coarse | differential difference stage 1 and plain stage 2, both outputs shorted while rst is high. trima and trimb are the sources of the signal pair, fed by the trim DAC. coarse=1 (the coarse slices) doubles the stage-1 current on half the degeneration resistance and a 3.75 kohm load (6.6 kohm in the fine slices) |
-| trimdac | d0 d1 d2 d3 d4 d5 cal outa outb vbn vdda vss, params: coarse | 6-bit binary current DAC, d5 the MSB, mid-code 32. A higher code raises the slice's trip point. Units of 50 nA, so the step is about 1 mV in the fine preamplifier; 150 nA with coarse=1, about 1.5 mV in the coarse one, whose offset before trim is larger (doc/notes/coarse-slice-offset.md). With cal high a half unit moves from outb to outa, which puts the trip point half a step lower than with cal low, so the search in calibration leaves at most half a step in conversion |
+| trimdac | d0 d1 d2 d3 d4 d5 cal outa outb vbn vdda vss, params: coarse | 6-bit binary current DAC, d5 the MSB, mid-code 32. A higher code raises the slice's trip point. Units of 50 nA, so the step is about 1 mV in the fine preamplifier; 190 nA with coarse=1, about 1.9 mV in the coarse one, whose offset before trim is larger (doc/notes/coarse-slice-offset.md). With cal high a half unit moves from outb to outa, which puts the trip point half a step lower than with cal low, so the search in calibration leaves at most half a step in conversion |
 | strongarm | inp inn outp outn clk vdda vss | evaluates while clk is high, both outputs high while it is low |
 | srlatch | sb rb q qb vdda vss | NAND latch with active-low set and reset |
 | slice (not a listed cell) | sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 cal q latp latn vbn vdda vss, params: coarse | coarse passes to the preamplifier and the trim DAC, and cal to the trim DAC (the top level's cal). q is high when v(sigp) − v(sign) > v(refp) − v(refn) at the clk edge. latp and latn are the StrongARM outputs, both high while clk is low |
-| clockgen | clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vddd vss | see below |
+| clockgen | clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd vss | see below; vbn (from the bias cell) sets the delay from the end of the coarse reset to ckc |
 | swenable | c0p c0n c1p c1n c2p c2n p1 cal swen vdda vss | c0p … c2n are the StrongARM outputs (latp, latn) of the coarse slices c0, c1 and c2. swen rises once all three latches have decided and the swap's select decode from c1 has settled, and falls when p1 rises. With cal high it rises when p1 falls |
 | ancsub (top) | vinp vinn vrefp vrefn clk4x ibias cal trim_c0[5:0] … trim_f19[5:0] c0 c1 c2 f0 … f19 ckd vdda vddd vss | trim bits are listed lowest bit first for each slice |
 
@@ -29,7 +29,7 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 | p1t | p1 while cal is low, low while cal is high (T/H clock); its falling edge is the sampling instant |
 | p2, p3, p4 | the next three quarters of the 5 ns sample period, non-overlapping (each about 0.95 ns, with gaps) |
 | ckf | from the CLK4X edge that ends the p4 state, through a slow buffer (3.9 ns after the sampling instant at tt, about 0.2 ns before the next p1), to the edge that ends the next p2 state (fine latches) |
-| ckc | from the start of p2 to the end of p3 (coarse latches); with cal high, from the start of p3 to the end of p4 |
+| ckc | from the start of p2 to the end of p3 (coarse latches), rising about 0.44 ns after rstc falls at tt and ff_hot and 0.48 ns at ss_cold (a sink mirrored from vbn sets the delay, so it scales with IBIAS); with cal high, from the start of p3 to the end of p4 |
 | rstc | p1 (coarse preamplifier reset); with cal high, p1 and p2 |
 | rstf | from the start of the p2 state (about the sampling instant) to about 0.5 ns after the falling CLK4X edge inside the p4 state (fine preamplifier reset), about 0.75 ns before ckf rises |
 | swen | from after the coarse decision (made by swenable) until p1 rises |

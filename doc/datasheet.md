@@ -11,7 +11,7 @@ A sample period is 5 ns, cut into four phases of about 0.95 ns, with gaps, by th
 | before 0 (P1, P1T) | The T/H tracks the input, from the CLK4X edge that ends the P4 state, with no gap after P4 (1.14 ns at tt, 1.06 ns at ss_cold). The swap is open, and the fine lines float at the last sample's values while the fine latches resolve. The coarse preamplifiers are reset. |
 | 0 (P1T falls) | Sampling instant. The coarse preamplifiers start to amplify, the fine preamplifiers are reset from here (rstf), and the fine lines are tied together until swen. |
 | 0.26 ns (P2 rises) | CKD rises and registers the previous sample's thermometer codes. |
-| 0.39 ns | The coarse latches fire (ckc). |
+| about 0.47 ns | The coarse latches fire (ckc), about 0.44 ns after the coarse reset ends; a sink mirrored from IBIAS sets that delay (0.47 ns after the sampling instant at tt and ff_hot, 0.52 ns at ss_cold, in the coarse part of the slice_offset deck; the hand run of the whole converter gave 0.39 ns before this delay). |
 | about 0.88 ns | The coarse outputs are valid; the reference MUXes switch about 0.4 ns later. |
 | about 1.06 ns | swen closes the swap, once all three coarse latches have decided and a replica of the sign path has settled. |
 | 3.15 ns | The fine reset ends, after the fine lines have slewed into the 20 signal gates and settled and the references have settled. |
@@ -41,7 +41,7 @@ The budget is not met at ss_cold. The fine lines and the references should settl
 
 ## The coarse comparators
 
-A coarse slice has about 0.37 ns from the end of its reset to its latch clock, and the staircase and any fast pulse put a full-scale input of the other sign just before a small one. In a degenerated pair the device whose gate falls turns off, and its source then falls only on its half-tail current. With the fine slices' sizes the +16 LSB coarse slice right after -32 LSB tripped at 10.4 LSB at tt, beyond the 3 LSB that the over-range takes. The coarse slices therefore run their first stage at twice the current on half the load and degeneration resistance, with pairs twice as wide. Their gain is that of the fine slices, and the lagging source catches up twice as fast. The same short time from reset to latch lets the stage-2 and latch offsets reach the input almost whole: before trim the 24 coarse slices of 8 mismatch samples spread 11.7 mV rms at tt, 8.4 mV at ss_cold and 19.2 mV at ff_hot (worst +37 mV). Their trim DAC therefore steps 1.5 mV at tt (150 nA units on the 10 kΩ degeneration), 1.5 times the fine step, for a range of ±48 mV, and no coarse trim rails in those runs (slice_offset, schematic, doc/notes/coarse-slice-offset.md). Right after a full-scale input of the other sign the ±16 LSB slices now trip within 0.23 LSB of their thresholds at tt, 0.80 LSB at ss_cold and 0.14 LSB at ff_hot (coarse_step, schematic, with the 1.5 mV trim steps), inside half the over-range. The converter draws 11.91 mW from VDDA at tt, against 11.32 mW in a CI run of the design with fine-sized coarse slices (adc, schematic).
+A coarse slice has about 0.44 ns from the end of its reset to its latch clock (0.48 ns at ss_cold), and the staircase and any fast pulse put a full-scale input of the other sign just before a small one. In a degenerated pair the device whose gate falls turns off, and its source then falls only on its half-tail current. With the fine slices' sizes the +16 LSB coarse slice right after -32 LSB tripped at 10.4 LSB at tt, beyond the 3 LSB that the over-range takes. The coarse slices therefore run their first stage at twice the current on half the load and degeneration resistance, with pairs twice as wide. Their gain is that of the fine slices, and the lagging source catches up twice as fast. The same short time from reset to latch lets the stage-2 and latch offsets reach the input almost whole, and so the delay is set by a sink mirrored from IBIAS, which keeps it within 0.44 ns to 0.48 ns at every corner; an inverter chain gave 0.25 ns at ff_hot, where the coarse offsets then spread 19 mV rms. Before trim the 24 coarse slices of 8 mismatch samples spread 10.3 mV rms at tt, 8.5 mV at ss_cold and 11.9 mV at ff_hot (worst -25 mV). Their trim DAC steps 1.9 mV at tt (190 nA units on the 10 kΩ degeneration, 2.03 mV at ff_hot), for a range of about ±61 mV, 5.5 times the rms or more at every corner; no coarse trim rails in those runs, and with ±57 mV planted before trim the trim still reaches 4.5 mV past the threshold at ff_hot (slice_offset and coarse_reach, `signoff sim`, schematic, doc/notes/coarse-slice-offset.md). Right after a full-scale input of the other sign the ±16 LSB slices trip within 0.70 LSB of their thresholds at ss_cold (coarse_step, `signoff sim`, schematic; 0.23 LSB at tt and 0.14 LSB at ff_hot with the earlier delay and 1.5 mV steps), inside half the over-range. The converter draws 11.91 mW from VDDA at tt, against 11.32 mW in a CI run of the design with fine-sized coarse slices (adc, schematic).
 
 ## The PMOS source follower
 
@@ -83,8 +83,9 @@ All figures are from the schematic, from a `.ci/run` of a clean clone of commit 
 | Held error against the source over steps up to full scale, converter's clocks | 1.42 mV | 5.07 mV | 0.33 mV | th_acquisition |
 | Residual offset after trim of the fine slice, worst over 8 seeds | -1.94 mV | -2.31 mV | -2.44 mV | slice_offset |
 | Offset before trim of the fine slice, worst over 8 seeds | -14.5 mV | -12.4 mV | -14.3 mV | slice_offset |
-| Residual offset of the coarse slices at their thresholds, worst of 24 | ±1.625 mV | -2.375 mV | -2.625 mV | slice_offset |
-| Offset before trim of the coarse slices, rms of 24 (worst) | 11.7 mV (-23 mV) | 8.4 mV (-25 mV) | 19.2 mV (+37 mV) | slice_offset |
+| Residual offset of the coarse slices at their thresholds, worst of 24 | ±1.875 mV | ±2.625 mV | +2.375 mV | slice_offset (`signoff sim`) |
+| Offset before trim of the coarse slices, rms of 24 (worst) | 10.3 mV (-21 mV) | 8.5 mV (-25 mV) | 11.9 mV (±23 mV) | slice_offset (`signoff sim`) |
+| Coarse trim's reach past the threshold with ±57 mV planted before trim | | | 4.5 mV | coarse_reach (`signoff sim`) |
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
 | Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 | 0 | fine_window |
 | Swap select settled before the switches conduct | 153 ps | 295 ps | 71 ps | swap_timing |
