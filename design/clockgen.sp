@@ -155,7 +155,7 @@ xmp108 x xn vddd vddd sg13_lv_pmos w=2u l=0.13u
 * the delay is C (VDD - Vm) / I, where the MIM and the supply move in opposite
 * directions across the corners: 0.44, 0.48 and 0.44 ns from rstc to ckc at
 * tt, ss_cold and ff_hot (doc/notes/coarse-slice-offset.md).
-xmn109 xd0 vbn vss vss sg13_lv_nmos w=18u l=1u  $ l of the bias cell's diode; its source on xn halved the current
+xmn109 xd0 vbn vss vss sg13_lv_nmos w=18u l=1u  $ l of the bias cell's diode and its source on vss, so it mirrors IBIAS at every corner
 xmp110 xd0 x vddd vddd sg13_lv_pmos w=1u l=0.13u  $ holds xd0 up against the sink while x is low
 xcd2 xd0 vss cap_cmim w=1.14u l=1.14u  $ least MIM: the sink's own drain is most of the load
 xmn111 xd1 xd0 vss vss sg13_lv_nmos w=0.5u l=0.13u

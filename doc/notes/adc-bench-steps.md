@@ -47,3 +47,5 @@ ngspice's `.options cshunt` puts one capacitor from every node to ground. With 1
 The shunt did not remove the collapses, it moved them. In `signoff sim signoff/ancsub.toml adc --corner tt,ss_cold,ff_hot --samples 2` with the shunt at reltol 2e-3 and trtol 14, tt sample 2, which had run through without the shunt in the CI run above, stopped at 34.91 ns with a time step of 1.25e-22 s (ngspice named the diode again). That sim was stopped at this point, so its other eight runs gave no figures.
 
 At reltol 1e-3 and trtol 7 the record is better. In the clean-clone CI run of beac696 the six runs that finished all did so at that tolerance (ss_cold sample 2, whose operating point failed before the bias compliance diode, still ran when that CI run was stopped), the CI run that landed the design of 7116cd7 passed with that tolerance first, and in the CI runs of 8bc804b and 99a458d each of the six runs that came to a second try at reltol 1e-3 ran through (the seventh was ended by the time-out). The bench therefore makes one run, at reltol 1e-3 and trtol 7 without the shunt, with the diode. A run whose time step still collapses fails the bench with ngspice's line, and no retry hides it: a retry at other tolerances printed the collapse, and signoff takes no figure from such a run. In the clean-clone CI run of a699d79 all seven adc runs ran through at that tolerance. The cause of the collapse at one event is still not removed (adc_step_collapse in signoff/pending).
+
+In the clean-clone CI run of 96217b8, where the coarse latch clock is timed by a sink mirrored from IBIAS and comes about 0.18 ns later at ff_hot, ff_hot sample 1 stopped at 72.5 ns with a time step of 1.25e-22 s, so staircase and missing_codes had no value there and the run ended in SIGNOFF FAIL. The nodes around that time have not been saved yet; the cause is open (adc_step_collapse).
