@@ -175,7 +175,7 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
    * - 33
      - adc runs stop with a time step of 1.25e-22 s, a collapse at one event rather than a tolerance limit: ff_hot sample 1 at 334.6 ns in the CI run of the coarse slices (ss_cold sample 1 at 160.17 ns and ff_hot sample 2 at 419.6 ns before), and the ff_hot run without mismatch at 384.6 ns.
      - serious
-     - The nodes saved up to the stops put them on latch clock edges: at ff_hot on ckf as the 20 fine latches fired, and, once the bench ran gear, at tt on ckc as the three coarse latches fired on a nulled input in calibration. No node was out of range and no controller input near its threshold. More Newton iterations did not move the ff_hot stop, and trapezoidal damping only moved it. The bench now runs gear in place of trapezoidal steps, at reltol=1e-3, and makes a run that still collapses once more at a tighter tolerance, printing the tolerances that gave its figures (doc/notes/adc-bench-steps.md). A diode on the bias current's pin lets the operating point of ss_cold sample 2 converge, which had failed at reltol 1e-3 (doc/notes/adc-cpu-time.md). A looser first try (reltol 2e-3, trtol 14) collapsed in five of seven runs of one CI run, and signoff takes no figure from a run that printed a collapse, so the bench now makes one run at reltol 1e-3 and trtol 7 and fails on a collapse; 10 aF of shunt capacitance on every node moved the stops rather than removing them (doc/notes/adc-bench-steps.md). In the clean-clone CI run of a699d79 all seven adc runs gave their figures at that one try. The cause is still open (adc_step_collapse in signoff/pending). Trapezoidal steps had also read codes that gear did not (ff_hot sample 2: 2 LSB and 11 missing codes against 1 LSB and 1).
+     - The nodes saved up to the stops put them on latch clock edges: at ff_hot on ckf as the 20 fine latches fired, and, once the bench ran gear, at tt on ckc as the three coarse latches fired on a nulled input in calibration. No node was out of range and no controller input near its threshold. More Newton iterations did not move the ff_hot stop, and trapezoidal damping only moved it. The bench now runs gear in place of trapezoidal steps, at reltol=1e-3, and makes a run that still collapses once more at a tighter tolerance, printing the tolerances that gave its figures (doc/notes/adc-bench-steps.md). A diode on the bias current's pin lets the operating point of ss_cold sample 2 converge, which had failed at reltol 1e-3 (doc/notes/adc-cpu-time.md). A looser first try (reltol 2e-3, trtol 14) collapsed in five of seven runs of one CI run, and signoff takes no figure from a run that printed a collapse, so the bench makes one run and fails on a collapse, at reltol 7e-4 and trtol 7 since one of about thirty CI runs at 1e-3 stopped (ff_hot sample 1 of 96217b8); 10 aF of shunt capacitance on every node moved the stops rather than removing them (doc/notes/adc-bench-steps.md). In the clean-clone CI run of a699d79 all seven adc runs gave their figures at one try at 1e-3. The cause is still open (adc_step_collapse in signoff/pending). Trapezoidal steps had also read codes that gear did not (ff_hot sample 2: 2 LSB and 11 missing codes against 1 LSB and 1).
      - ancsub:spec:staircase and ancsub:spec:missing_codes give a value in all six mismatch runs
    * - 34
      - Coarse slices were never measured; one sample's offset before trim (+35 mV at tt, +57 mV at ff_hot) exceeded the ±32 mV trim range.

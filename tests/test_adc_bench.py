@@ -94,6 +94,6 @@ def test_a_collapsed_time_step_is_found():
 
 def test_the_deck_takes_the_bench_tolerances():
     deck = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, adc.RELTOL, adc.TRTOL)
-    assert ".options reltol=0.001" in deck and "set xtrtol=7" in deck and "cshunt" not in deck
+    assert ".options reltol=0.0007" in deck and "set xtrtol=7" in deck and "cshunt" not in deck
     other = adc.deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [(0.0, -0.4)], 1e-7, 1e-8, 1e-4, 7)
     assert ".options reltol=0.0001" in other and "set xtrtol=7" in other

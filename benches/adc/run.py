@@ -42,8 +42,10 @@ STEP_EDGE = 0.1e-9
 SAMPLE_TOLERANCE = 0.8e-9
 # One run at these tolerances (doc/notes/adc-cpu-time.md, doc/notes/adc-bench-steps.md).
 # A run whose time step collapses fails: a retry at other tolerances printed
-# the collapse, and signoff takes no figure from such a run.
-RELTOL = 1e-3
+# the collapse, and signoff takes no figure from such a run. The collapses grew
+# rarer as reltol fell (five of seven runs at 2e-3, one in about thirty at
+# 1e-3), so the run takes 7e-4, for about 15 % more time points than 1e-3.
+RELTOL = 7e-4
 TRTOL = 7
 WAVES = ["ckd", "cal", "xdut.p1", *[f"code{bit}" for bit in range(6)]]
 
@@ -113,7 +115,8 @@ def deck(env, points, stop, start, reltol, trtol):
         f'.include "{ROOT}/design/ancsub.sp"',
         "* Codes sit half an LSB from every threshold, so this run takes a looser",
         "* tolerance than the slice benches. At reltol 2e-3 the time step collapsed",
-        "* at a latch clock edge in five of seven runs (doc/notes/adc-bench-steps.md).",
+        "* at a latch clock edge in five of seven runs, at 1e-3 in about one run in",
+        "* thirty (doc/notes/adc-bench-steps.md).",
         f".options reltol={reltol:g}",
         "* KLU: a third less CPU a step than Sparse on this deck, and the only solver",
         "* whose operating point converged at every corner and seed tried",

@@ -48,4 +48,28 @@ The shunt did not remove the collapses, it moved them. In `signoff sim signoff/a
 
 At reltol 1e-3 and trtol 7 the record is better. In the clean-clone CI run of beac696 the six runs that finished all did so at that tolerance (ss_cold sample 2, whose operating point failed before the bias compliance diode, still ran when that CI run was stopped), the CI run that landed the design of 7116cd7 passed with that tolerance first, and in the CI runs of 8bc804b and 99a458d each of the six runs that came to a second try at reltol 1e-3 ran through (the seventh was ended by the time-out). The bench therefore makes one run, at reltol 1e-3 and trtol 7 without the shunt, with the diode. A run whose time step still collapses fails the bench with ngspice's line, and no retry hides it: a retry at other tolerances printed the collapse, and signoff takes no figure from such a run. In the clean-clone CI run of a699d79 all seven adc runs ran through at that tolerance. The cause of the collapse at one event is still not removed (adc_step_collapse in signoff/pending).
 
-In the clean-clone CI run of 96217b8, where the coarse latch clock is timed by a sink mirrored from IBIAS and comes about 0.18 ns later at ff_hot, ff_hot sample 1 stopped at 72.5 ns with a time step of 1.25e-22 s, so staircase and missing_codes had no value there and the run ended in SIGNOFF FAIL. The nodes around that time have not been saved yet; the cause is open (adc_step_collapse).
+## ff_hot sample 1 at 72.5 ns
+
+In the clean-clone CI run of 96217b8, where the coarse latch clock is timed by a sink mirrored from IBIAS and comes about 0.18 ns later at ff_hot, ff_hot sample 1 stopped at 72.5452 ns with a time step of 1.25e-22 s, so staircase and missing_codes had no value there and the run ended in SIGNOFF FAIL. The stop repeats in `signoff sim signoff/ancsub.toml adc --corner ff_hot --samples 2` at the same time, and in a hand run of that deck cut at 73 ns with every node saved (8 CPU-minutes).
+
+Seen: the stop falls in calibration (CAL high), 0.2 ns into the rising edge of ckc, as the three coarse StrongARMs fire on a nulled input. In the last three time points (steps of 22 ps to 31 ps) their regenerating nodes move by up to 0.48 V a step (c1: lapb 0.12 V to 0.59 V), and all three fall the same way, so no slice output and no controller input changes (c0 to c2 stay at 0 V, f0 to f19 at the rails, CKD low, no trim pin moving). No node is out of range, vbn and ibias sit at 219 mV, and the clock generator's new sink node xd0 ramps down smoothly (0.54 V to 0.23 V over those points). With KLU ngspice gives "cause unrecorded"; the same deck with the Sparse solver stops at the same time and names the bias compliance diode (dcomply), as in the CI runs of 8bc804b, which ngspice does when the diode's junction limiting acts, that is when a Newton iterate puts ibias above the diode's knee; a step of 1.25e-22 s is what ngspice reaches by cutting the step by eight after each failed Newton solve.
+
+Every change tried carried the hand deck past the stop to 73 ns, each alone, in hand runs of the cut deck:
+
+| Change to the cut deck of ff_hot sample 1 | Stop at 72.5452 ns | Time points to 73 ns |
+|---|---|---|
+| none (the bench as in CI, reltol 1e-3, trtol 7) | stops | 4808 |
+| Sparse in place of KLU | stops (dcomply named) | 4808 |
+| abstol 1e-11 | stops | 4807 |
+| largest step 50 ps | runs through | 4838 |
+| gmin 1e-11 | runs through | 4820 |
+| 2 pF MIM from vbn to ground | runs through | 4809 |
+| IBIAS pin tied to vbn by a 0 V source in place of the 520 ohm rppd (draws kept) | runs through | 4819 |
+| trtol 5 | runs through | 5462 |
+| reltol 7e-4 | runs through | 5504 |
+
+So any change to the step sequence moves this stop, and none of these runs tells which node's Newton solve diverges; the 2 pF on vbn left its ripple as it was (1.49 mV peak to peak from 50 ns to 72 ns with a 5 ns running mean taken out, 1.43 mV with the MIM), so it does not act on anything the bias line takes from the clock edges. What the record does show is that the collapses grow rarer as reltol falls: five of seven runs stopped at 2e-3 and trtol 14 (CI run of 99a458d), and one of about thirty runs at 1e-3 and trtol 7 (the CI runs of beac696, 7116cd7, a699d79 and 96217b8, and the second tries in those of 8bc804b and 99a458d).
+
+## Fix
+
+The bench makes its one run at reltol 7e-4 and trtol 7 (benches/adc/run.py), for about 15 % more time points than 1e-3 on the cut deck above. A run that still collapses fails the bench, as before. The cause of the collapse at one event is not removed (adc_step_collapse in signoff/pending).
