@@ -37,16 +37,22 @@ vt1 t1 0 {{0.00375 + 1 * 0.00625}}
 vt17 t17 0 {{0.00375 + 17 * 0.00625}}
 vt33 t33 0 {{0.00375 + 33 * 0.00625}}
 vt49 t49 0 {{0.00375 + 49 * 0.00625}}
+vt15 t15 0 {{0.00375 + 15 * 0.00625}}
+vt51 t51 0 {{0.00375 + 51 * 0.00625}}
 vt65 t65 0 {{0.00375 + 65 * 0.00625}}
 rt1 t1 tap1 800
 rt17 t17 tap17 800
 rt33 t33 tap33 800
 rt49 t49 tap49 800
+rt15 t15 tap15 800
+rt51 t51 tap51 800
 rt65 t65 tap65 800
 xr1 tap1 r1 vbp vdda 0 follower m=1
 xr17 tap17 r17 vbp vdda 0 follower m=1
 xr33 tap33 r33 vbp vdda 0 follower m=1
 xr49 tap49 r49 vbp vdda 0 follower m=1
+xr15 tap15 r15 vbp vdda 0 follower m=1
+xr51 tap51 r51 vbp vdda 0 follower m=1
 xr65 tap65 r65 vbp vdda 0 follower m=1
 
 * coarse MUXes, b held low
@@ -54,7 +60,11 @@ vhigh high 0 {{vdd}}
 xselcoarse high 0 cal csel0 csel0b csel1 csel1b cselc cselcb vdda 0 muxdrive
 xmuxc0 r17 r49 r17 r49 r33 csel0 csel0b csel1 csel1b cselc cselcb rc0p rc0n vdda 0 refmux
 xmuxc1 r33 r33 r33 r33 r33 csel0 csel0b csel1 csel1b cselc cselcb rc1p rc1n vdda 0 refmux
-xmuxc2 r49 r17 r49 r17 r33 csel0 csel0b csel1 csel1b cselc cselcb rc2p rc2n vdda 0 refmux
+* c2 compares with +18 LSB (taps 51 and 15), not with its +16 LSB: the
+* search probes f18 within 0.5 LSB of 16 LSB, where c2 at its own threshold
+* and trim code 32 falls either way on its few millivolts of offset, and the
+* window needs the lower sub-range (b low).
+xmuxc2 r51 r15 r51 r15 r33 csel0 csel0b csel1 csel1b cselc cselcb rc2p rc2n vdda 0 refmux
 
 * fine MUX of slice f18 (16 LSB with b low, 32 LSB with b high) and its select driver
 xselfine c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda 0 muxdrive
@@ -93,6 +103,8 @@ xcwr1 r1 0 cparasitic c=20f
 xcwr17 r17 0 cparasitic c=20f
 xcwr33 r33 0 cparasitic c=20f
 xcwr49 r49 0 cparasitic c=20f
+xcwr15 r15 0 cparasitic c=20f
+xcwr51 r51 0 cparasitic c=20f
 xcwr65 r65 0 cparasitic c=20f
 xlckf ckf 0 cparasitic c=380f
 xlrstf rstf 0 cparasitic c=190f

@@ -71,25 +71,25 @@ With CAL high the T/H stops sampling (the clock generator holds its clock P1T lo
 
 ## Measured so far
 
-All figures are from the schematic, from a `.ci/run` of a clean clone of commit fda022e with the stock ngspice (8 mismatch samples a corner for slice_offset, 4 for slice_decision and 2 for adc, and one adc run without mismatch at tt), except where a row names a hand run.
+All figures are from the schematic, from a `.ci/run` of a clean clone of commit b50ca0d with the stock ngspice (8 mismatch samples a corner for slice_offset, 4 for slice_decision and 2 for adc, and one adc run without mismatch at tt), except where a row names a hand run.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | Staircase code error, missing codes, no mismatch | 0 LSB, 0 | 1 LSB, 2 (hand run, before the fine slice's new loads) | 0 LSB, 0 (hand run, same) | adc |
-| Staircase code error, missing codes, two mismatch samples | 0 and 0 LSB, 0 and 0 | 2 and 2 LSB, 5 and 6 | 1 and 0 LSB, 1 and 0 | adc |
-| VDDA power, ladder current excluded | 11.96 mW | 9.74 mW (sample 1) | 14.28 mW (sample 1) | adc |
-| Coarse trip at ±16 LSB after a full-scale input of the other sign, less the threshold | +0.23 LSB | -0.80 LSB | +0.14 LSB | coarse_step |
+| Staircase code error, missing codes, two mismatch samples | 0 and 0 LSB, 0 and 0 | 2 and 2 LSB, 8 and 4 | 1 and 0 LSB, 1 and 0 | adc |
+| VDDA power, ladder current excluded | 11.95 mW | 9.73 mW (sample 1) | 14.26 mW (sample 1) | adc |
+| Coarse trip at ±16 LSB after a full-scale input of the other sign, less the threshold | +0.23 LSB | -0.70 LSB | +0.70 LSB | coarse_step |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.9 dBc | -64.1 dBc | -66.4 dBc | th_thd |
-| Held error against the source over steps up to full scale, converter's clocks | 1.42 mV | 5.07 mV | 0.33 mV | th_acquisition |
+| Held error against the source over steps up to full scale, converter's clocks | 1.39 mV | 5.05 mV | 0.52 mV | th_acquisition |
 | Residual offset after trim of the fine slice, worst over 8 seeds | -1.94 mV | -2.31 mV | -2.44 mV | slice_offset |
 | Offset before trim of the fine slice, worst over 8 seeds | -14.5 mV | -12.4 mV | -14.3 mV | slice_offset |
-| Residual offset of the coarse slices at their thresholds, worst of 24 | ±1.875 mV | ±2.625 mV | +2.375 mV | slice_offset (`signoff sim`) |
-| Offset before trim of the coarse slices, rms of 24 (worst) | 10.3 mV (-21 mV) | 8.5 mV (-25 mV) | 11.9 mV (±23 mV) | slice_offset (`signoff sim`) |
-| Coarse trim's reach past the threshold with ±57 mV planted before trim | | | 4.5 mV | coarse_reach (`signoff sim`) |
+| Residual offset of the coarse slices at their thresholds, worst of 24 | ±1.875 mV | ±2.625 mV | +2.375 mV | slice_offset |
+| Offset before trim of the coarse slices, rms of 24 (worst) | 10.3 mV (-21 mV) | 8.5 mV (-25 mV) | 11.9 mV (±23 mV) | slice_offset (`signoff sim` of 96217b8; worst figures the same in CI) |
+| Coarse trim's reach past the threshold with ±57 mV planted before trim | | | 4.5 mV | coarse_reach |
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
-| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 | 0 | fine_window |
-| Swap select settled before the switches conduct | 153 ps | 295 ps | 71 ps | swap_timing |
-| Hold nodes apart with CAL high, full-scale input of alternating sign | 0.125 mV | 0.136 mV | 0.136 mV | cal_hold |
+| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 | 0 (before the bench took c2 off the window; no value in this CI run, doc/notes/fine-window-coarse-threshold.md) | fine_window |
+| Swap select settled before the switches conduct | 148 ps | 295 ps | 66 ps | swap_timing |
+| Hold nodes apart with CAL high, full-scale input of alternating sign | 0.124 mV | 0.136 mV | 0.135 mV | cal_hold |
 
 The limits are the specification's: code error within 1 LSB with no missing code, VDDA power at most 12 mW, THD below -50 dBc, residual offset within ±0.25 LSB (3.125 mV), no wrong decision; the held error, the coarse trip, the swap margin and the calibration hold are the project's own rows. The typical conversion meets them, with mismatch too, except the residual offset: the fine slice leaves ±3.125 mV in 2 of 30 mismatch samples at every corner (worst +4.44 mV at tt, make offset-sweep, schematic, doc/notes/offset-sweep.md), while the coarse slices stay within it in the 8 samples of every corner (worst -2.625 mV at ff_hot, slice_offset, schematic). At ss_cold the fine lines and references settle after the fine reset ends (the timing budget above) and the T/H still holds a few millivolts of the previous sample after a full-scale step, so the converter misses codes there; these stand in signoff/pending.
 
