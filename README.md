@@ -37,7 +37,7 @@ Every figure below is from the schematic (no layout exists yet) and, unless a ro
 | Wrong decisions 1 mV from the trip point after full scale | 0 in 4 seeds | 0 | slice_decision | schematic |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.9 dBc (-64.1 at ss_cold, -66.4 at ff_hot) | -50 dBc | th_thd | schematic |
 | Held error against the source over steps up to full scale, converter's clocks | 1.39 mV (5.05 mV at ss_cold, 0.52 mV at ff_hot) | 3.125 mV (own row) | th_acquisition | schematic |
-| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 (0 at ss_cold; ff_hot gave no value in that run, before the bench compared c2 with +18 LSB, doc/notes/fine-window-coarse-threshold.md) | 0 (own row) | fine_window | schematic |
+| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 (0 at ss_cold and ff_hot; clean-clone CI run of a6751ba, where the bench compares c2 with +18 LSB, doc/notes/fine-window-coarse-threshold.md) | 0 (own row) | fine_window | schematic |
 | Swap select settled before the switches conduct | 148 ps (295 ps ss_cold, 66 ps ff_hot) | > 0 (own row) | swap_timing | schematic |
 | Hold nodes settled after power-up | 0.65 periods (1.46 at ss_cold, 0.12 at ff_hot) | 4 periods (own row) | startup | schematic |
 | Hold nodes apart with CAL high, full-scale input of alternating sign | 0.124 mV (0.136 mV ss_cold, 0.135 mV ff_hot) | 0.25 mV (own row) | cal_hold | schematic |

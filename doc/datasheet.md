@@ -87,7 +87,7 @@ All figures are from the schematic, from a `.ci/run` of a clean clone of commit 
 | Offset before trim of the coarse slices, rms of 24 (worst) | 10.3 mV (-21 mV) | 8.5 mV (-25 mV) | 11.9 mV (±23 mV) | slice_offset (`signoff sim` of 96217b8; worst figures the same in CI) |
 | Coarse trim's reach past the threshold with ±57 mV planted before trim | | | 4.5 mV | coarse_reach |
 | Wrong decisions 1 mV from the trip point, 4 seeds | 0 | 0 | 0 | slice_decision |
-| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 | 0 (before the bench took c2 off the window; no value in this CI run, doc/notes/fine-window-coarse-threshold.md) | fine_window |
+| Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 | 0 | 0 | fine_window (clean-clone CI run of a6751ba, c2 compared with +18 LSB, doc/notes/fine-window-coarse-threshold.md) |
 | Swap select settled before the switches conduct | 148 ps | 295 ps | 66 ps | swap_timing |
 | Hold nodes apart with CAL high, full-scale input of alternating sign | 0.124 mV | 0.136 mV | 0.135 mV | cal_hold |
 

@@ -63,3 +63,7 @@ In the clean-clone CI run of commit 8bc804b (stock ngspice, seven adc runs side 
 ## Back at reltol 1e-3
 
 In the clean-clone CI run of commit 99a458d (stock ngspice, an empty HOME, seven adc runs side by side) five of the seven first tries at reltol 2e-3 and trtol 14 stopped with a time step too small, and signoff took no figure from a run that printed such a stop, so that CI run failed (doc/notes/adc-bench-steps.md). The two runs that finished at the first try took 2183 s (ss_cold sample 1) and 2349 s (tt sample 2) of CPU, and those that ran again at reltol 1e-3 took 3752 s to 4083 s in all. The looser first try saved CPU only where it ran through, so the bench makes one run at reltol 1e-3 and trtol 7, as before. adc_cpu_time stays open. In the clean-clone CI run of a699d79 (stock ngspice, an empty HOME) all seven adc runs ran through at that tolerance, in 3463 s to 4173 s of CPU each, seven side by side on 8 cores, and the whole CI run took 92 minutes of wall time and ended in SIGNOFF OPEN.
+
+## At reltol 7e-4
+
+After one collapse at reltol 1e-3 (doc/notes/adc-bench-steps.md) the bench runs at reltol 7e-4 and trtol 7. In the clean-clone CI run of a6751ba the seven adc runs took 2484 s to 2931 s of CPU each, seven side by side on 8 cores (2940 s to 3499 s in that of b50ca0d, the same deck, on a more loaded machine), and the whole CI run took 75 minutes of wall time. adc_cpu_time stays open.

@@ -12,7 +12,7 @@ These are the failures met in starting the whole-converter bench (benches/adc/ru
 
 The bias lines explain the `uic` runs. vbn carries the gates of every tail in 23 slices, about 40 pF, and it is charged through the 20 µA reference, while each trim DAC's local reference is a diode of 0.8 µA on the gates of its 64 long units. From 0 V these need microseconds, longer than the whole run, so the followers sat at about 0.2 V above their inputs instead of 0.43 V and the slices had almost no tail current. An `.ic` on those nodes does not help, because under `uic` the PSP instances start with no gate charge, and the node shares its charge with them at the first step.
 
-The bench starts from the operating point (gear, reltol 1e-3, trtol 7, KLU). A bias chain with a start-up current that charges its lines in nanoseconds, which a real power-up would also want, would make a `uic` start possible, but is not built.
+The bench starts from the operating point (gear, reltol 7e-4, trtol 7, KLU). A bias chain with a start-up current that charges its lines in nanoseconds, which a real power-up would also want, would make a `uic` start possible, but is not built.
 
 ## The start that works now
 

@@ -11,3 +11,5 @@ The bench searches the trip point of fine slice f18 within 0.5 LSB of 16 LSB, an
 ## Fix
 
 In the bench c2's reference MUX takes the taps at +18 LSB and -18 LSB (51 and 15, each through its own tap follower and 20 fF of wire, as the other taps), so c2 decides 1.5 LSB or more from its threshold over the whole window and b stays low (benches/fine_window/run.py). c0, c1, the swap enable and the fine slice are as before. What the bench no longer holds is an input at c2's own threshold, where c2 decides slowly and the swap closes later: that case is the converter's, and the timing it leaves the fine lines stands in timing_budget in signoff/pending.
+
+In the clean-clone CI run of a6751ba (schematic) the bench gave 0 wrong decisions at tt, ss_cold and ff_hot, with the trip of f18 at 15.898, 15.555 and 15.930 LSB.
