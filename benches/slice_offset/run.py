@@ -1,5 +1,12 @@
 """slice_offset: raw and residual offset of a fine slice and of the three coarse
-slices as they sit in the converter, and the fine DAC step error."""
+slices as they sit in the converter, the fine DAC step error, and the ripple
+on vbn with the fine slice clocked by the converter's clock generator.
+
+The fine slice's offset before trim and its DAC steps come from the deck with
+the clock generator's fine phases as sources (scripts/slicesim.py); its trim
+search, its residual offsets and the ripple come from the deck in which the
+converter's clock generator clocks it and shares its vbn (scripts/finesim.py).
+Both decks draw the slice's mismatch alike."""
 import os
 import resource
 import sys
@@ -8,6 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
 from slicemeas import dac_step_error, worst_signed  # noqa: E402
 from slicesim import SliceSim  # noqa: E402
+from finesim import FineSim  # noqa: E402
 from slicetrim import THRESHOLDS, offsets, trim, trip  # noqa: E402
 from coarsesim import CoarseSim  # noqa: E402
 from coarsetrim import RAW_SEARCH, RESIDUAL_SEARCH, trim_all, trip_errors  # noqa: E402
@@ -16,13 +24,11 @@ from coarsetrim import RAW_SEARCH, RESIDUAL_SEARCH, trim_all, trip_errors  # noq
 def main():
     sim = SliceSim(os.environ["SIGNOFF_DIR"])
     try:
-        # trip points from clocked decisions, each after a period of the same input
+        # trip points at code 32 from clocked decisions, each after a period of the same input
         sim.set_clocked(True)
         sim.set_static(code=32)
         none = dict.fromkeys(THRESHOLDS, 0.0)
         raw = offsets(sim, 0.0, none, (0.045, 0.003), (9, 4))
-        code = trim(sim)
-        residual = offsets(sim, 0.0, raw, (0.002, 0.002), (5, 5))
 
         # The DAC steps are a DC property, so static decisions serve. The major
         # carry step is taken against the mean step from code 0 to 63.
@@ -38,6 +44,18 @@ def main():
         step_error = dac_step_error(trips)
     finally:
         sim.close()
+
+    # the trim search with CAL high and the residual offsets with CAL low, the
+    # slice clocked by the converter's clock generator on its vbn
+    fine = FineSim(os.environ["SIGNOFF_DIR"])
+    try:
+        fine.set_static(x=0.0, cal=True)
+        ripple_cal = fine.ripple()
+        code = trim(fine)
+        residual = offsets(fine, 0.0, raw, (0.002, 0.002), (5, 5))
+        ripple_conversion = fine.ripple()
+    finally:
+        fine.close()
 
     # coarse slices: clocked trip points at code 32, the trim search with CAL
     # high, then the trip points at the codes found
@@ -65,7 +83,11 @@ def main():
     print(f"coarse_residual_offset_mv = {worst_signed(coarse_residual.values()) * 1e3:.3f}")
     print(f"residual_offset_mv = {worst_signed([*residual.values(), *coarse_residual.values()]) * 1e3:.3f}")
     print(f"dac_step_error_steps = {step_error:.3f}")
+    print(f"vbn_ripple_cal_mv = {ripple_cal * 1e3:.3f}")
+    print(f"vbn_ripple_conversion_mv = {ripple_conversion * 1e3:.3f}")
+    print(f"vbn_ripple_mv = {max(ripple_cal, ripple_conversion) * 1e3:.3f}")
     print(f"decisions = {sim.decisions}")
+    print(f"clocked_decisions = {fine.decisions}")
     print(f"coarse_decisions = {coarse.decisions}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
