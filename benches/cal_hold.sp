@@ -12,7 +12,7 @@ xbias ibias vbn vbp vdda 0 bias
 vclk clks 0 pulse(0 {vddd} 0.2n 50p 50p 575p 1.25n)
 rclk clks clk4x 50
 vcal cal 0 {vddd}
-xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd 0 clockgen
+xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbd vddd 0 clockgen
 
 * +0.4 V and -0.4 V differential in turn, one a sample period, with 0.1 ns
 * edges through 50 ohm. The open sampling switches feed each edge through
@@ -44,6 +44,10 @@ xlp4 p4 0 cparasitic c=30f
 xlckc ckc 0 cparasitic c=60f
 xlrstc rstc 0 cparasitic c=120f
 xlckd ckd 0 cparasitic c=50f
+
+* the delay sink's low-pass from vbn, after every other block so that they
+* keep their mismatch draws
+xdelayfilter vbn vbd 0 delayfilter
 
 * Counter from a defined state. The hold nodes start on a full-scale sample
 * with its 40 mV pedestal, as calibration finds them after conversion.

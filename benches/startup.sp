@@ -23,7 +23,7 @@ rsn sn vinn 50
 vmid mid 0 0.21
 rmid mid vrcm 800
 
-xclk clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd 0 clockgen
+xclk clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbd vddd 0 clockgen
 xth vinp vinn holdp holdn p1t cal vrcm vdda 0 th
 xfp holdp outp vbp vdda 0 follower m=16
 xfn holdn outn vbp vdda 0 follower m=16
@@ -40,6 +40,10 @@ xlp4 p4 0 cparasitic c=30f
 xlckc ckc 0 cparasitic c=60f
 xlrstc rstc 0 cparasitic c=120f
 xlckd ckd 0 cparasitic c=50f
+
+* the delay sink's low-pass from vbn, after every other block so that they
+* keep their mismatch draws
+xdelayfilter vbn vbd 0 delayfilter
 
 .ic v(holdp)=0 v(holdn)=0
 

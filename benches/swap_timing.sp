@@ -12,7 +12,7 @@ xbias ibias vbn vbp vdda 0 bias
 vclk clks 0 pulse(0 {vddd} 0.2n 50p 50p 575p 1.25n)
 rclk clks clk4x 50
 vcal cal 0 0
-xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd 0 clockgen
+xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbd vddd 0 clockgen
 
 * Held inputs in LSB: +-31.5, +-0.5 and near +-16, the sign changing every
 * sample. Each value is set 4.15 ns into the period before the one that
@@ -89,6 +89,10 @@ xlrstf rstf 0 cparasitic c=200f
 xlp3 p3 0 cparasitic c=30f
 xlp4 p4 0 cparasitic c=30f
 xlckd ckd 0 cparasitic c=50f
+
+* the delay sink's low-pass from vbn, after every other block so that they
+* keep their mismatch draws
+xdelayfilter vbn vbd 0 delayfilter
 
 * counter, latches and hold nodes from a defined state
 .ic v(xclock.a)=0 v(xclock.b)=0 v(holdp)=0.21 v(holdn)=0.21

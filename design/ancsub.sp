@@ -30,7 +30,7 @@
 * bias, clocks, swap enable and MUX selects; the coarse MUXes take their own
 * driver with b held low, so they switch only between their pair and VRCM
 xbias ibias vbn vbp vdda vss bias
-xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd vss clockgen
+xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbd vddd vss clockgen
 xswen lc0p lc0n lc1p lc1n lc2p lc2n p1 cal swen vdda vss swenable
 xselfine c0 c2 cal sel0 sel0b sel1 sel1b selc selcb vdda vss muxdrive
 xselcoarse vdda vss cal csel0 csel0b csel1 csel1b cselc cselcb vdda vss muxdrive
@@ -268,5 +268,9 @@ xslicef18 finep finen rf18p rf18n rstf ckf trim_f18_0 trim_f18_1 trim_f18_2 trim
 
 xmuxf19 r50 r16 r66 r0 r33 sel0 sel0b sel1 sel1b selc selcb rf19p rf19n vdda vss refmux
 xslicef19 finep finen rf19p rf19n rstf ckf trim_f19_0 trim_f19_1 trim_f19_2 trim_f19_3 trim_f19_4 trim_f19_5 cal f19 lf19p lf19n vbn vdda vss slice
+
+* the clock generator's delay sink takes vbn through its own low-pass; last in
+* the netlist, so that every block above keeps its mismatch draw
+xdelayfilter vbn vbd vss delayfilter
 
 .ends ancsub

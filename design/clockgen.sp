@@ -1,6 +1,6 @@
 * Clock generator, CLK4X to four 1.25 ns phases and the latch clocks
 
-.subckt clockgen clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd vss
+.subckt clockgen clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbd vddd vss
 
 * clock input buffer
 xmn1 ckb clk4x vss vss sg13_lv_nmos w=0.5u l=0.13u  $ small load on the clock source
@@ -153,9 +153,12 @@ xmp108 x xn vddd vddd sg13_lv_pmos w=2u l=0.13u
 * ff_hot, and at ff_hot the coarse stage-2 and latch offsets then reached the
 * input at 19 mV rms. Here a sink mirrored from vbn (IBIAS) discharges xd0, so
 * the delay is C (VDD - Vm) / I, where the MIM and the supply move in opposite
-* directions across the corners: 0.44, 0.48 and 0.44 ns from rstc to ckc at
-* tt, ss_cold and ff_hot (doc/notes/coarse-slice-offset.md).
-xmn109 xd0 vbn vss vss sg13_lv_nmos w=18u l=1u  $ l of the bias cell's diode and its source on vss, so it mirrors IBIAS at every corner
+* directions across the corners: 0.44, 0.48 and 0.43 ns from rstc to ckc at
+* tt, ss_cold and ff_hot (doc/notes/coarse-slice-offset.md). Its gate is on
+* vbd, vbn through the delay filter, which keeps the gate charge that the sink
+* takes and gives back every sample off the slices' bias line
+* (doc/notes/delay-sink-ripple.md).
+xmn109 xd0 vbd vss vss sg13_lv_nmos w=18u l=1u  $ l of the bias cell's diode and its source on vss, so it mirrors IBIAS at every corner
 xmp110 xd0 x vddd vddd sg13_lv_pmos w=1u l=0.13u  $ holds xd0 up against the sink while x is low
 xcd2 xd0 vss cap_cmim w=1.14u l=1.14u  $ least MIM: the sink's own drain is most of the load
 xmn111 xd1 xd0 vss vss sg13_lv_nmos w=0.5u l=0.13u

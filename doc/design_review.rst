@@ -187,3 +187,8 @@ The plan was read before any circuit was drawn, by reviewers who saw only the sp
      - serious
      - IBIAS-referenced gap, 0.44 to 0.48 ns; 1.9 mV coarse steps.
      - coarse_reach, own rows (±57 mV planted, ff_hot); residual_offset
+   * - 36
+     - The delay sink's gate on vbn put its gate charge on every slice's bias each sample (7.3 mV in a one-slice deck, 0.33 mV steps in the converter).
+     - minor
+     - RC low-pass, 50 kΩ and 4 pF, to its gate.
+     - ancsub:spec:vbn_ripple

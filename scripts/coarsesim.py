@@ -12,7 +12,7 @@ import os
 import re
 from pathlib import Path
 
-from frontend import CLOCKS
+from frontend import CLOCKS, DELAY_FILTER
 from ngsession import NgspiceSession
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,7 +89,7 @@ xlp3 p3 0 cparasitic c=30f
 xlp4 p4 0 cparasitic c=30f
 xlckd ckd 0 cparasitic c=50f
 
-* counter, flip-flops and latches from a defined state
+{delay_filter}* counter, flip-flops and latches from a defined state
 .ic v(xclock.a)=0 v(xclock.b)=0 v(xclock.fm)={{vddd}} v(xclock.fs)=0 v(xclock.gm)={{vddd}} v(xclock.gs)=0
 .ic v(c0)=0 v(xslicec0.qb)={{vdd}} v(c1)=0 v(xslicec1.qb)={{vdd}} v(c2)=0 v(xslicec2.qb)={{vdd}}
 .end
@@ -136,7 +136,7 @@ class CoarseSim(NgspiceSession):
         inputs = INPUTS.format(hold=HOLD)
         deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                     root=ROOT, clocks=CLOCKS.format(), inputs=inputs, trims=TRIM_PINS,
-                                    plants=plants, **pins))
+                                    plants=plants, delay_filter=DELAY_FILTER, **pins))
         super().__init__(deck, "coarse_tb.log")
         self.decisions = 0
         self.state = {"x": dict.fromkeys(SLICES, 0.0), "cal": 0, "codes": dict.fromkeys(SLICES, 32)}

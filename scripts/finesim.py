@@ -4,8 +4,8 @@ The slice, its reference MUX, the tap followers, the fine select driver, the
 signal followers and the bias cell are the lines of the static fine-slice deck
 (scripts/slicesim.py), in the same order, so the slice keeps the mismatch draw
 of that deck. Its reset and latch clock are the converter's rstf and ckf, from
-the clock generator that shares the slice's vbn, with CAL on the clock
-generator as on the slice. The other 19 fine slices and the 3 coarse slices
+the clock generator, whose delay sink takes the slice's vbn through the delay
+filter as in the converter, with CAL on the clock generator as on the slice. The other 19 fine slices and the 3 coarse slices
 load vbn with the gates that they hang on it, as still devices. The whole
 measurement is one transient that pauses after every fine latch clock to read
 the slice's SR latch and to alter the input, the threshold, CAL and the trim.
@@ -73,12 +73,14 @@ vd5 d5 0 {{vdd}}
 xslice sigp sign refp refn rstf ckf d0 d1 d2 d3 d4 d5 calin q latp latn vbn vdda 0 slice
 
 * the converter's clock generator from an 800 MHz CLK4X, 50 ps edges through
-* 50 ohm, on the slice's vbn and CAL; its lines come after the slice's, so
-* the slice keeps its draw
+* 50 ohm, on the slice's CAL, its delay sink on the slice's vbn through the
+* delay filter as in the converter; its lines come after the slice's, so the
+* slice keeps its draw
 vddd vddd 0 {{vddd}}
 vclk clks 0 pulse(0 {{vddd}} 0.2n 50p 50p 575p 1.25n)
 rclk clks clk4x 50
-xclock clk4x calin p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd 0 clockgen
+xclock clk4x calin p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbd vddd 0 clockgen
+xdelayfilter vbn vbd 0 delayfilter
 
 * The bias gates of the other 19 fine and 3 coarse slices on vbn (preamplifier
 * half tails, stage-2 tail, reference and trim DAC sinks), still, their drains

@@ -18,7 +18,15 @@ xbias ibias vbn vbp vdda 0 bias
 vclk clks 0 pulse(0 {{vddd}} 0.2n 50p 50p 575p 1.25n)
 rclk clks clk4x 50
 vcal cal 0 0
-xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd 0 clockgen
+xclock clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbd vddd 0 clockgen
+"""
+
+# the delay sink's low-pass, which every deck with CLOCKS places after its
+# last block
+DELAY_FILTER = """* the delay sink's low-pass from vbn, after every other block so that they
+* keep their mismatch draws
+xdelayfilter vbn vbd 0 delayfilter
+
 """
 
 # From the input resistors on: the ladder taps, tap followers and coarse MUXes,
@@ -73,6 +81,10 @@ xlp2 p2 0 cparasitic c=30f
 xlp3 p3 0 cparasitic c=30f
 xlp4 p4 0 cparasitic c=30f
 xlckd ckd 0 cparasitic c=50f
+
+* the delay sink's low-pass from vbn, after every other block so that they
+* keep their mismatch draws
+xdelayfilter vbn vbd 0 delayfilter
 
 * counter, flip-flops and latches from a defined state
 .ic v(xclock.a)=0 v(xclock.b)=0 v(xclock.fm)={{vddd}} v(xclock.fs)=0 v(xclock.gm)={{vddd}} v(xclock.gs)=0

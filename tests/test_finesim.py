@@ -9,6 +9,7 @@ import finesim  # noqa: E402
 import slicesim  # noqa: E402
 from slicesim import HOLD  # noqa: E402
 
+
 def kit_instances(deck):
     """Names of the subcircuit instances in deck order, which is the order of the mismatch draws."""
     names = []
@@ -26,7 +27,7 @@ def test_slice_keeps_the_draws_of_the_static_deck():
     # every block of the static deck, in the same order, before anything else
     assert [entry for entry in clocked if entry[1] != "cparasitic"][:len(static)] == static
     after = [cell for _, cell in clocked[len(static):]]
-    assert after[:1] == ["clockgen"]
+    assert after[:2] == ["clockgen", "delayfilter"]
 
 
 def test_slice_is_clocked_by_the_clock_generator():
@@ -34,8 +35,9 @@ def test_slice_is_clocked_by_the_clock_generator():
     slice_line = next(line for line in deck.splitlines() if line.startswith("xslice "))
     assert slice_line.split()[5:7] == ["rstf", "ckf"]
     clock_line = next(line for line in deck.splitlines() if line.startswith("xclock "))
-    # CAL of the slice on the clock generator, and the slice's vbn
-    assert clock_line.split()[2] == "calin" and clock_line.split()[13] == "vbn"
+    # CAL of the slice on the clock generator, and its delay sink on vbn through the filter
+    assert clock_line.split()[2] == "calin" and clock_line.split()[13] == "vbd"
+    assert "\nxdelayfilter vbn vbd 0 delayfilter\n" in deck
     assert not re.search(r"(?m)^v(rst|clk) ", deck.replace("vclk clks", ""))
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from ngsession import NgspiceSession  # noqa: E402
 from slicemeas import find_trip  # noqa: E402
-from frontend import CLOCKS, PREAMBLE  # noqa: E402
+from frontend import CLOCKS, DELAY_FILTER, PREAMBLE  # noqa: E402
 
 LSB_MV = 12.5
 MARGIN_LSB = 1.0 / LSB_MV
@@ -113,7 +113,7 @@ xlp3 p3 0 cparasitic c=30f
 xlp4 p4 0 cparasitic c=30f
 xlckd ckd 0 cparasitic c=50f
 
-* counter, flip-flops and latches from a defined state, fine lines at their
+""" + DELAY_FILTER + """* counter, flip-flops and latches from a defined state, fine lines at their
 * common mode as after an earlier sample
 .ic v(xclock.a)=0 v(xclock.b)=0 v(xclock.fm)={{vddd}} v(xclock.fs)=0 v(xclock.gm)={{vddd}} v(xclock.gs)=0
 .ic v(c0)=0 v(xc0.qb)={{vdd}} v(c1)=0 v(xc1.qb)={{vdd}} v(c2)=0 v(xc2.qb)={{vdd}}

@@ -19,7 +19,7 @@ Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitiz
 
 ## Results at tt
 
-Every figure below is from the schematic (no layout exists yet) and, unless a row says otherwise, from a `.ci/run` of a clean clone of commit b50ca0d with an empty HOME, which runs the stock ngspice 45 (the design is that of this commit; the fine_window bench has changed since, see its row). The typical conversion meets its rows, with mismatch too, except the residual offset, which leaves ±3.125 mV in 2 of 30 mismatch samples of the fine slice at every corner (worst +4.44 mV at tt, make offset-sweep, schematic); the coarse slices stay within it in the 8 samples of every corner (±1.875 mV at tt, ±2.625 mV worst at ss_cold, slice_offset, schematic, `signoff sim` of the head). What is not met stands in signoff/pending.
+Every figure below is from the schematic (no layout exists yet) and, unless a row says otherwise, from a `.ci/run` of a clean clone of commit b50ca0d with an empty HOME, which runs the stock ngspice 45. The design has changed since in one place: the clock generator's delay sink takes vbn through its own low-pass (design/delayfilter.sp, doc/notes/delay-sink-ripple.md), and the rows that the change moves give the `signoff sim` figures of the present design; the fine_window bench has changed too, see its row. The typical conversion meets its rows, with mismatch too, except the residual offset, which leaves ±3.125 mV in 2 of 30 mismatch samples of the fine slice at every corner (worst +4.44 mV at tt, make offset-sweep, schematic); the coarse slices stay within it in the 8 samples of every corner (±1.875 mV at tt, ±2.625 mV worst at ss_cold, slice_offset, schematic, `signoff sim` of the head). What is not met stands in signoff/pending.
 
 | Figure | Value at tt | Limit | Run | Source |
 |---|---|---|---|---|
@@ -30,19 +30,20 @@ Every figure below is from the schematic (no layout exists yet) and, unless a ro
 | CPU time of one adc run, one core | 3172 s with the stock ngspice at reltol 7e-4, seven runs side by side (2940 s to 3499 s over the seven) | 30 min (own aim) | adc | |
 | Coarse trims against the fine ones, no mismatch | 2 codes (coarse 32, fine 34) | 2 codes (design review) | adc | schematic |
 | Coarse trip at ±16 LSB right after a full-scale input of the other sign, less the threshold | +0.23 LSB (-0.70 ss_cold, +0.70 ff_hot) | ±1.5 LSB (own row) | coarse_step | schematic |
-| Residual offset after trim of the fine slice, worst of -2, 0, 16, 17, 33 LSB | -1.94 mV to +1.81 mV over 8 seeds (-2.44 mV worst of every corner over those 8 seeds; up to +4.44 mV in the 30-sample sweep, make offset-sweep of an earlier design of the same slice) | ±3.125 mV | slice_offset, 8 mismatch samples | schematic |
+| Residual offset after trim of the fine slice, worst of -2, 0, 16, 17, 33 LSB, the slice clocked by the converter's clock generator | -2.06 mV to +1.44 mV over 2 seeds (-2.06 mV to +1.81 mV over 2 seeds at every corner, `signoff sim` of the present design; -2.44 mV worst over 8 seeds in the deck with the clock phases as sources; up to +4.44 mV in the 30-sample sweep, make offset-sweep of an earlier design of the same slice) | ±3.125 mV | slice_offset, mismatch samples | schematic |
+| Ripple on the slices' bias line vbn, CAL high or low, a fine slice clocked by the clock generator | 0.055 mV (0.052 mV ss_cold, 0.058 mV ff_hot; 0.43 mV with the delay sink's gate on vbn), 2 seeds, `signoff sim` of the present design | 0.25 mV (own row) | slice_offset | schematic |
 | Residual offset of the three coarse slices at their thresholds | -1.875 mV to +1.875 mV over 8 seeds (±2.625 mV worst of every corner, ss_cold) | ±3.125 mV | slice_offset, 8 samples a corner | schematic |
-| Coarse trim's reach past the threshold with ±57 mV before trim planted, ff_hot | 4.5 mV, residual -1.125 mV | 3.125 mV, ±3.125 mV (own rows) | coarse_reach | schematic |
+| Coarse trim's reach past the threshold with ±57 mV before trim planted, ff_hot | 4.5 mV, residual -1.375 mV (`signoff sim` of the present design) | 3.125 mV, ±3.125 mV (own rows) | coarse_reach | schematic |
 | Offset before trim | fine -14.5 mV to +8.5 mV, coarse -21 mV to +17 mV (ff_hot -23 mV to +23 mV, ss_cold -25 mV to +11 mV, no coarse trim railed) over 8 seeds (reported) | ±25 mV (stretch, fine) | slice_offset | schematic |
 | Wrong decisions 1 mV from the trip point after full scale | 0 in 4 seeds | 0 | slice_decision | schematic |
 | THD of the held signal, 96.875 MHz, 0.8 Vpp | -74.9 dBc (-64.1 at ss_cold, -66.4 at ff_hot) | -50 dBc | th_thd | schematic |
 | Held error against the source over steps up to full scale, converter's clocks | 1.39 mV (5.05 mV at ss_cold, 0.52 mV at ff_hot) | 3.125 mV (own row) | th_acquisition | schematic |
 | Wrong decisions of the +16 LSB fine slice 1 mV from its trip point while the next full-scale input tracks | 0 (0 at ss_cold and ff_hot; clean-clone CI run of a6751ba, where the bench compares c2 with +18 LSB, doc/notes/fine-window-coarse-threshold.md) | 0 (own row) | fine_window | schematic |
-| Swap select settled before the switches conduct | 148 ps (295 ps ss_cold, 66 ps ff_hot) | > 0 (own row) | swap_timing | schematic |
+| Swap select settled before the switches conduct | 147 ps (295 ps ss_cold, 65 ps ff_hot; `signoff sim` of the present design) | > 0 (own row) | swap_timing | schematic |
 | Hold nodes settled after power-up | 0.65 periods (1.46 at ss_cold, 0.12 at ff_hot) | 4 periods (own row) | startup | schematic |
 | Hold nodes apart with CAL high, full-scale input of alternating sign | 0.124 mV (0.136 mV ss_cold, 0.135 mV ff_hot) | 0.25 mV (own row) | cal_hold | schematic |
 
-doc/notes/th-acquisition.md describes the longer track phase and the pedestal compensation, doc/notes/slice-threshold-error.md the fine slice's residual, doc/notes/offset-sweep.md the 30-seed sweep of the fine slice, doc/notes/coarse-slice-offset.md the coarse slices' offset and trim range, doc/notes/slice-offset-attribution.md where its raw offset comes from, doc/notes/ss-cold-over-read.md why the converter over-reads at ss_cold, doc/notes/power-split.md the power by block, doc/notes/adc-bench-steps.md and doc/notes/adc-cpu-time.md the integration method and CPU time of the adc bench, doc/notes/adc-fine-timing.md the earlier hand runs of the whole converter, and doc/notes/corner-crossings.md the crossings.
+doc/notes/th-acquisition.md describes the longer track phase and the pedestal compensation, doc/notes/slice-threshold-error.md the fine slice's residual, doc/notes/offset-sweep.md the 30-seed sweep of the fine slice, doc/notes/coarse-slice-offset.md the coarse slices' offset and trim range, doc/notes/delay-sink-ripple.md the delay sink's filter, doc/notes/slice-offset-attribution.md where its raw offset comes from, doc/notes/ss-cold-over-read.md why the converter over-reads at ss_cold, doc/notes/power-split.md the power by block, doc/notes/adc-bench-steps.md and doc/notes/adc-cpu-time.md the integration method and CPU time of the adc bench, doc/notes/adc-fine-timing.md the earlier hand runs of the whole converter, and doc/notes/corner-crossings.md the crossings.
 
 In that CI run every adc run gave its figures at its one try, at reltol 7e-4 (doc/notes/adc-bench-steps.md), but the run ended in SIGNOFF FAIL: the fine_window bench at ff_hot found the coarse slice c2, which then compared with its own +16 LSB, already in the upper sub-range at the window's first probe, so that corner gave no value (doc/notes/fine-window-coarse-threshold.md). It was not within the limits of time either. Each adc run took 2940 s to 3499 s of CPU, seven side by side on 8 cores, and the whole run took 85 minutes of wall time and about 570 CPU-minutes in the runs that print their CPU time. Its CPU time is more than a 2-core machine can give within 120 minutes. The adc bench is the long pole, and it stands in signoff/pending as adc_cpu_time.
 

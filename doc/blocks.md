@@ -17,7 +17,8 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 | strongarm | inp inn outp outn clk vdda vss | evaluates while clk is high, both outputs high while it is low |
 | srlatch | sb rb q qb vdda vss | NAND latch with active-low set and reset |
 | slice (not a listed cell) | sigp sign refp refn rst clk d0 d1 d2 d3 d4 d5 cal q latp latn vbn vdda vss, params: coarse | coarse passes to the preamplifier and the trim DAC, and cal to the trim DAC (the top level's cal). q is high when v(sigp) − v(sign) > v(refp) − v(refn) at the clk edge. latp and latn are the StrongARM outputs, both high while clk is low |
-| clockgen | clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbn vddd vss | see below; vbn (from the bias cell) sets the delay from the end of the coarse reset to ckc |
+| clockgen | clk4x cal p1 p1t p2 p3 p4 ckc ckf rstc rstf ckd vbd vddd vss | see below; vbd (vbn through the delay filter) biases the sink that sets the delay from the end of the coarse reset to ckc |
+| delayfilter | vbn vbd vss | RC low-pass, about 50 kΩ of rhigh and a 4 pF MIM, from the bias cell's vbn to the clock generator's vbd, so that the delay sink's gate charge stays off the slices' bias line; no DC current flows, so vbd sits at vbn (doc/notes/delay-sink-ripple.md) |
 | swenable | c0p c0n c1p c1n c2p c2n p1 cal swen vdda vss | c0p … c2n are the StrongARM outputs (latp, latn) of the coarse slices c0, c1 and c2. swen rises once all three latches have decided and the swap's select decode from c1 has settled, and falls when p1 rises. With cal high it rises when p1 falls |
 | ancsub (top) | vinp vinn vrefp vrefn clk4x ibias cal trim_c0[5:0] … trim_f19[5:0] c0 c1 c2 f0 … f19 ckd vdda vddd vss | trim bits are listed lowest bit first for each slice |
 
@@ -29,7 +30,7 @@ Every block is one subcircuit in design/NAME.sp, with lower-case pin names in th
 | p1t | p1 while cal is low, low while cal is high (T/H clock); its falling edge is the sampling instant |
 | p2, p3, p4 | the next three quarters of the 5 ns sample period, non-overlapping (each about 0.95 ns, with gaps) |
 | ckf | from the CLK4X edge that ends the p4 state, through a slow buffer (3.9 ns after the sampling instant at tt, about 0.2 ns before the next p1), to the edge that ends the next p2 state (fine latches) |
-| ckc | from the start of p2 to the end of p3 (coarse latches), rising about 0.44 ns after rstc falls at tt and ff_hot and 0.48 ns at ss_cold (a sink mirrored from vbn sets the delay, so it scales with IBIAS); with cal high, from the start of p3 to the end of p4 |
+| ckc | from the start of p2 to the end of p3 (coarse latches), rising about 0.44 ns after rstc falls at tt, 0.48 ns at ss_cold and 0.43 ns at ff_hot (a sink mirrored from vbn through the delay filter sets the delay, so it scales with IBIAS); with cal high, from the start of p3 to the end of p4 |
 | rstc | p1 (coarse preamplifier reset); with cal high, p1 and p2 |
 | rstf | from the start of the p2 state (about the sampling instant) to about 0.5 ns after the falling CLK4X edge inside the p4 state (fine preamplifier reset), about 0.75 ns before ckf rises |
 | swen | from after the coarse decision (made by swenable) until p1 rises |

@@ -41,7 +41,7 @@ The budget is not met at ss_cold. The fine lines and the references should settl
 
 ## The coarse comparators
 
-A coarse slice has about 0.44 ns from the end of its reset to its latch clock (0.48 ns at ss_cold), and the staircase and any fast pulse put a full-scale input of the other sign just before a small one. In a degenerated pair the device whose gate falls turns off, and its source then falls only on its half-tail current. With the fine slices' sizes the +16 LSB coarse slice right after -32 LSB tripped at 10.4 LSB at tt, beyond the 3 LSB that the over-range takes. The coarse slices therefore run their first stage at twice the current on half the load and degeneration resistance, with pairs twice as wide. Their gain is that of the fine slices, and the lagging source catches up twice as fast. The same short time from reset to latch lets the stage-2 and latch offsets reach the input almost whole, and so the delay is set by a sink mirrored from IBIAS, which keeps it within 0.44 ns to 0.48 ns at every corner; an inverter chain gave 0.25 ns at ff_hot, where the coarse offsets then spread 19 mV rms. Before trim the 24 coarse slices of 8 mismatch samples spread 10.3 mV rms at tt, 8.5 mV at ss_cold and 11.9 mV at ff_hot (worst -25 mV). Their trim DAC steps 1.9 mV at tt (190 nA units on the 10 kΩ degeneration, 2.03 mV at ff_hot), for a range of about ±61 mV, 5.5 times the rms or more at every corner; no coarse trim rails in those runs, and with ±57 mV planted before trim the trim still reaches 4.5 mV past the threshold at ff_hot (slice_offset and coarse_reach, `signoff sim`, schematic, doc/notes/coarse-slice-offset.md). Right after a full-scale input of the other sign the ±16 LSB slices trip within 0.70 LSB of their thresholds at ss_cold (coarse_step, `signoff sim`, schematic; 0.23 LSB at tt and 0.14 LSB at ff_hot with the earlier delay and 1.5 mV steps), inside half the over-range. The converter draws 11.91 mW from VDDA at tt, against 11.32 mW in a CI run of the design with fine-sized coarse slices (adc, schematic).
+A coarse slice has about 0.44 ns from the end of its reset to its latch clock (0.48 ns at ss_cold), and the staircase and any fast pulse put a full-scale input of the other sign just before a small one. In a degenerated pair the device whose gate falls turns off, and its source then falls only on its half-tail current. With the fine slices' sizes the +16 LSB coarse slice right after -32 LSB tripped at 10.4 LSB at tt, beyond the 3 LSB that the over-range takes. The coarse slices therefore run their first stage at twice the current on half the load and degeneration resistance, with pairs twice as wide. Their gain is that of the fine slices, and the lagging source catches up twice as fast. The same short time from reset to latch lets the stage-2 and latch offsets reach the input almost whole, and so the delay is set by a sink mirrored from IBIAS, which keeps it within 0.43 ns to 0.48 ns at every corner; an inverter chain gave 0.25 ns at ff_hot, where the coarse offsets then spread 19 mV rms. The sink's drain swings rail to rail every sample, so its gate takes vbn through an RC low-pass of about 50 kΩ and 4 pF (design/delayfilter.sp), and the gate charge that it takes and gives back stays off the slices' bias line: with a fine slice clocked by the clock generator and the other slices' bias gates on vbn, vbn ripples 0.052 mV to 0.058 mV peak to peak, against 0.36 mV to 0.48 mV with the sink's gate on vbn (slice_offset, `signoff sim`, 2 mismatch samples a corner, schematic, doc/notes/delay-sink-ripple.md). Before trim the 24 coarse slices of 8 mismatch samples spread 10.3 mV rms at tt, 8.5 mV at ss_cold and 11.9 mV at ff_hot (worst -25 mV). Their trim DAC steps 1.9 mV at tt (190 nA units on the 10 kΩ degeneration, 2.03 mV at ff_hot), for a range of about ±61 mV, 5.5 times the rms or more at every corner; no coarse trim rails in those runs, and with ±57 mV planted before trim the trim still reaches 4.5 mV past the threshold at ff_hot (slice_offset and coarse_reach, `signoff sim`, schematic, doc/notes/coarse-slice-offset.md). Right after a full-scale input of the other sign the ±16 LSB slices trip within 0.70 LSB of their thresholds at ss_cold (coarse_step, `signoff sim`, schematic; 0.23 LSB at tt and 0.14 LSB at ff_hot with the earlier delay and 1.5 mV steps), inside half the over-range. The converter draws 11.91 mW from VDDA at tt, against 11.32 mW in a CI run of the design with fine-sized coarse slices (adc, schematic).
 
 ## The PMOS source follower
 
