@@ -6,6 +6,9 @@ cal_hold: hold nodes on VRCM with cal high and a full-scale input
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda ibias 20u
+* compliance of the reference current, which keeps gmin stepping in range
+dcomply ibias vdda dcomply
+.model dcomply d(is=1e-15)
 xbias ibias vbn vbp vdda 0 bias
 
 * 800 MHz clock, 50 ps edges through 50 ohm

@@ -19,7 +19,7 @@ Ancsub is a 6-bit, 200 MS/s two-step subranging ADC for the return-pulse digitiz
 
 ## Results at tt
 
-Every figure below is from the schematic (no layout exists yet) and, unless a row says otherwise, from a `.ci/run` of a clean clone of commit b50ca0d with an empty HOME, which runs the stock ngspice 45. The design has changed since in one place: the clock generator's delay sink takes vbn through its own low-pass (design/delayfilter.sp, doc/notes/delay-sink-ripple.md), and the rows that the change moves give the `signoff sim` figures of the present design; the fine_window bench has changed too, see its row. The typical conversion meets its rows, with mismatch too, except the residual offset, which leaves ±3.125 mV in 2 of 30 mismatch samples of the fine slice at every corner (worst +4.44 mV at tt, make offset-sweep, schematic); the coarse slices stay within it in the 8 samples of every corner (±1.875 mV at tt, ±2.625 mV worst at ss_cold, slice_offset, schematic, `signoff sim` of the head). What is not met stands in signoff/pending.
+Every figure below is from the schematic (no layout exists yet) and, unless a row says otherwise, from a `.ci/run` of a clean clone of commit b50ca0d with an empty HOME, which runs the stock ngspice 45. The design has changed since in one place: the clock generator's delay sink takes vbn through its own low-pass (design/delayfilter.sp, doc/notes/delay-sink-ripple.md), and the rows that the change moves give the `signoff sim` figures of the present design; the fine_window bench has changed too, see its row. The typical conversion meets its rows, with mismatch too, except the residual offset, which leaves ±3.125 mV in 2 of 30 mismatch samples of the fine slice at every corner (worst +4.44 mV at tt, make offset-sweep, schematic); the coarse slices stay within it in the 8 samples of every corner (-1.875 mV to +1.625 mV at tt, -2.875 mV worst at ss_cold, slice_offset, schematic, clean-clone CI run of d2fcd75). What is not met stands in signoff/pending.
 
 | Figure | Value at tt | Limit | Run | Source |
 |---|---|---|---|---|
@@ -30,9 +30,9 @@ Every figure below is from the schematic (no layout exists yet) and, unless a ro
 | CPU time of one adc run, one core | 3172 s with the stock ngspice at reltol 7e-4, seven runs side by side (2940 s to 3499 s over the seven) | 30 min (own aim) | adc | |
 | Coarse trims against the fine ones, no mismatch | 2 codes (coarse 32, fine 34) | 2 codes (design review) | adc | schematic |
 | Coarse trip at ±16 LSB right after a full-scale input of the other sign, less the threshold | +0.23 LSB (-0.70 ss_cold, +0.70 ff_hot) | ±1.5 LSB (own row) | coarse_step | schematic |
-| Residual offset after trim of the fine slice, worst of -2, 0, 16, 17, 33 LSB, the slice clocked by the converter's clock generator | -2.06 mV to +1.44 mV over 2 seeds (-2.06 mV to +1.81 mV over 2 seeds at every corner, `signoff sim` of the present design; -2.44 mV worst over 8 seeds in the deck with the clock phases as sources; up to +4.44 mV in the 30-sample sweep, make offset-sweep of an earlier design of the same slice) | ±3.125 mV | slice_offset, mismatch samples | schematic |
-| Ripple on the slices' bias line vbn, CAL high or low, a fine slice clocked by the clock generator | 0.055 mV (0.052 mV ss_cold, 0.058 mV ff_hot; 0.43 mV with the delay sink's gate on vbn), 2 seeds, `signoff sim` of the present design | 0.25 mV (own row) | slice_offset | schematic |
-| Residual offset of the three coarse slices at their thresholds | -1.875 mV to +1.875 mV over 8 seeds (±2.625 mV worst of every corner, ss_cold) | ±3.125 mV | slice_offset, 8 samples a corner | schematic |
+| Residual offset after trim of the fine slice, worst of -2, 0, 16, 17, 33 LSB, the slice clocked by the converter's clock generator | -2.06 mV to +1.69 mV over 8 seeds (-2.69 mV worst of every corner, ff_hot; clean-clone CI run of d2fcd75; up to +4.44 mV in the 30-sample sweep, make offset-sweep of an earlier design of the same slice in the deck with the clock phases as sources) | ±3.125 mV | slice_offset, 8 mismatch samples | schematic |
+| Ripple on the slices' bias line vbn, CAL high or low, a fine slice clocked by the clock generator | 0.056 mV (0.053 mV ss_cold, 0.058 mV ff_hot) over 8 seeds, clean-clone CI run of d2fcd75; 0.43 mV with the delay sink's gate on vbn (`signoff sim`, 2 seeds) | 0.25 mV (own row) | slice_offset | schematic |
+| Residual offset of the three coarse slices at their thresholds | -1.875 mV to +1.625 mV over 8 seeds (-2.875 mV worst of every corner, ss_cold; clean-clone CI run of d2fcd75) | ±3.125 mV | slice_offset, 8 samples a corner | schematic |
 | Coarse trim's reach past the threshold with ±57 mV before trim planted, ff_hot | 4.5 mV, residual -1.375 mV (`signoff sim` of the present design) | 3.125 mV, ±3.125 mV (own rows) | coarse_reach | schematic |
 | Offset before trim | fine -14.5 mV to +8.5 mV, coarse -21 mV to +17 mV (ff_hot -23 mV to +23 mV, ss_cold -25 mV to +11 mV, no coarse trim railed) over 8 seeds (reported) | ±25 mV (stretch, fine) | slice_offset | schematic |
 | Wrong decisions 1 mV from the trip point after full scale | 0 in 4 seeds | 0 | slice_decision | schematic |

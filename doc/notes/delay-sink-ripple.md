@@ -49,3 +49,7 @@ Tried and not taken: a separate bias branch for the sink (an NMOS copy of vbn in
 What is left on vbn in this deck is mostly the slice's own reset and latch edges spread over the other slices' gates. Sample by sample the fine residuals moved by at most 0.125 mV (the search's resolution) and the coarse ones by at most 0.25 mV, with every trim code unchanged, as the ripple's size in a deck with the other slices' gates lets expect; the 1 mV of the one-slice deck does not arise in the converter.
 
 The other rows that the delay bears on, `signoff sim` of the present design, schematic: coarse_reach at ff_hot 4.5 mV of reach past the planted offsets, residual -1.375 mV (4.5 mV and -1.125 mV before); coarse_step +0.234, -0.703 and +0.703 LSB at tt, ss_cold and ff_hot (unchanged); swap_timing's swen margin 146.6, 294.9 and 64.8 ps (148, 295 and 66 ps in the clean-clone CI run of b50ca0d).
+
+In the clean-clone CI run of d2fcd75 (8 samples a corner) vbn rippled 0.055 to 0.058 mV, the fine residuals stayed within -2.688 mV to +2.312 mV and the coarse ones within -2.875 mV to +2.375 mV, and the whole-converter rows gave what they gave before the filter, but for ss_cold sample 2, whose missing codes went from 4 to 6; every one of them lies where the ss_cold over-read starts (doc/notes/ss-cold-over-read.md).
+
+That run ended in SIGNOFF FAIL on the planted T/H fault: with the filter's resistor and MIM in cal_hold's deck, the faulted deck's operating point at ss_cold failed ("trouble with node ibias"), so cal_hold gave no value there. The bias current in that deck had no compliance, as the slice decks' and the adc deck's have: cal_hold now carries the same diode on ibias, and the faulted deck at ss_cold then gave 400 mV (hand run of the CI's faulted deck with the diode added).
