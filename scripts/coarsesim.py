@@ -13,7 +13,7 @@ import re
 from pathlib import Path
 
 from frontend import CLOCKS, DELAY_FILTER
-from ngsession import NgspiceSession
+from ngsession import ClockedSession
 
 ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.0125
@@ -111,12 +111,18 @@ PHASE_TOLERANCE = 0.25e-9
 SETTLE_STEP = 0.05
 
 
-class CoarseSim(NgspiceSession):
+class CoarseSim(ClockedSession):
     """One ngspice process holding the coarse testbench; one mismatch draw.
 
     The whole measurement is one transient: it pauses at each read, where the
     input, CAL and the trim codes change by alter before it resumes.
     """
+
+    CLOCK = "ckc"
+    LATCH = "coarse"
+    LOG = "coarse_tb.log"
+    READ_AFTER = READ_AFTER
+    PHASE_TOLERANCE = PHASE_TOLERANCE
 
     def __init__(self, folder, planted=None):
         """planted maps a slice to an offset in volts, a source in series with
@@ -137,7 +143,7 @@ class CoarseSim(NgspiceSession):
         deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                     root=ROOT, clocks=CLOCKS.format(), inputs=inputs, trims=TRIM_PINS,
                                     plants=plants, delay_filter=DELAY_FILTER, **pins))
-        super().__init__(deck, "coarse_tb.log")
+        super().__init__(deck, self.LOG)
         self.decisions = 0
         self.state = {"x": dict.fromkeys(SLICES, 0.0), "cal": 0, "codes": dict.fromkeys(SLICES, 32)}
         # the first sample decides on the operating point's input; it is not used
@@ -145,29 +151,6 @@ class CoarseSim(NgspiceSession):
         self.clock = self.last_clock()
         self.step(self.clock + READ_AFTER)
         self.align()
-
-    def last_clock(self):
-        text = self.command([f"meas tran cklast when v(ckc)={self.vddd / 2!r} rise=last"])
-        found = re.findall(r"(?m)^cklast\s*=\s*(\S+)", text)
-        if not found:
-            raise RuntimeError("ngspice found no coarse latch clock; see coarse_tb.log")
-        return float(found[-1])
-
-    def align(self):
-        """Check that the pause sits READ_AFTER past the last latch clock."""
-        now = self.now()
-        if abs(now - self.clock - READ_AFTER) > PHASE_TOLERANCE:
-            raise RuntimeError(f"paused at {now:.4e} s, {now - self.clock:.3e} s after the last coarse latch clock")
-
-    def now(self):
-        text = self.command(["let tnow = time[length(time) - 1]", "print tnow"])
-        found = re.findall(r"(?m)^tnow\s*=\s*(\S+)", text)
-        if not found:
-            raise RuntimeError("ngspice gave no time; see coarse_tb.log")
-        return float(found[-1])
-
-    def step(self, stop):
-        self.command(["delete all", f"stop when time > {stop!r}", "resume"])
 
     def sample(self):
         """Run to the read phase of the next latch clock and return the decisions."""

@@ -14,7 +14,7 @@ import os
 import re
 from pathlib import Path
 
-from ngsession import NgspiceSession
+from ngsession import ClockedSession
 from slicesim import HOLD
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -133,12 +133,18 @@ def taps(threshold):
     return 0.00375 + (33 + threshold) * 0.00625, 0.00375 + (33 - threshold) * 0.00625
 
 
-class FineSim(NgspiceSession):
+class FineSim(ClockedSession):
     """One ngspice process holding the clocked fine-slice testbench; one mismatch draw.
 
     It offers the calls of SliceSim that the trim and trip searches use
     (set_static, reads_one, set_clocked), always clocked.
     """
+
+    CLOCK = "ckf"
+    LATCH = "fine"
+    LOG = "fine_tb.log"
+    READ_AFTER = READ_AFTER
+    PHASE_TOLERANCE = PHASE_TOLERANCE
 
     def __init__(self, folder):
         folder = Path(folder)
@@ -148,7 +154,7 @@ class FineSim(NgspiceSession):
         deck = folder / "fine_tb.sp"
         deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                     root=ROOT, hold=HOLD, tap33=tap33, tap49=taps(16)[0], tap17=taps(16)[1]))
-        super().__init__(deck, "fine_tb.log")
+        super().__init__(deck, self.LOG)
         self.decisions = 0
         self.clocked = True
         self.pending = 0
@@ -162,29 +168,6 @@ class FineSim(NgspiceSession):
         self.step(target)
         self.clock = self.last_clock()
         self.align()
-
-    def last_clock(self):
-        text = self.command([f"meas tran cklast when v(ckf)={self.vddd / 2!r} rise=last"])
-        found = re.findall(r"(?m)^cklast\s*=\s*(\S+)", text)
-        if not found:
-            raise RuntimeError("ngspice found no fine latch clock; see fine_tb.log")
-        return float(found[-1])
-
-    def now(self):
-        text = self.command(["let tnow = time[length(time) - 1]", "print tnow"])
-        found = re.findall(r"(?m)^tnow\s*=\s*(\S+)", text)
-        if not found:
-            raise RuntimeError("ngspice gave no time; see fine_tb.log")
-        return float(found[-1])
-
-    def align(self):
-        """Check that the pause sits READ_AFTER past the last latch clock."""
-        now = self.now()
-        if abs(now - self.clock - READ_AFTER) > PHASE_TOLERANCE:
-            raise RuntimeError(f"paused at {now:.4e} s, {now - self.clock:.3e} s after the last fine latch clock")
-
-    def step(self, stop):
-        self.command(["delete all", f"stop when time > {stop!r}", "resume"])
 
     def sample(self):
         """Run to the read phase of the next latch clock and return the decision."""

@@ -49,3 +49,36 @@ class NgspiceSession:
             self.process.stdin.flush()
             self.process.wait(timeout=60)
         self.log.close()
+
+
+class ClockedSession(NgspiceSession):
+    """An ngspice process that runs one transient and pauses read_after past
+    each rising edge of a latch clock. Subclasses set CLOCK (the node), LATCH
+    (its name in messages), LOG (the log file), READ_AFTER and PHASE_TOLERANCE
+    (seconds), and vddd and clock (the last edge) before they step."""
+
+    CLOCK = LATCH = LOG = None
+    READ_AFTER = PHASE_TOLERANCE = None
+
+    def last_clock(self):
+        text = self.command([f"meas tran cklast when v({self.CLOCK})={self.vddd / 2!r} rise=last"])
+        found = re.findall(r"(?m)^cklast\s*=\s*(\S+)", text)
+        if not found:
+            raise RuntimeError(f"ngspice found no {self.LATCH} latch clock; see {self.LOG}")
+        return float(found[-1])
+
+    def now(self):
+        text = self.command(["let tnow = time[length(time) - 1]", "print tnow"])
+        found = re.findall(r"(?m)^tnow\s*=\s*(\S+)", text)
+        if not found:
+            raise RuntimeError(f"ngspice gave no time; see {self.LOG}")
+        return float(found[-1])
+
+    def align(self):
+        """Check that the pause sits READ_AFTER past the last latch clock."""
+        now = self.now()
+        if abs(now - self.clock - self.READ_AFTER) > self.PHASE_TOLERANCE:
+            raise RuntimeError(f"paused at {now:.4e} s, {now - self.clock:.3e} s after the last {self.LATCH} latch clock")
+
+    def step(self, stop):
+        self.command(["delete all", f"stop when time > {stop!r}", "resume"])

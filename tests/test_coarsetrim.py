@@ -178,7 +178,7 @@ def test_reach_margins_refuse_swapped_or_missing_slices():
 
 
 def test_planted_offset_sits_in_series_with_one_input(tmp_path, monkeypatch):
-    monkeypatch.setattr(coarsesim.NgspiceSession, "__init__", lambda self, deck, log: None)
+    monkeypatch.setattr(coarsesim.ClockedSession, "__init__", lambda self, deck, log: None)
     monkeypatch.setattr(coarsesim.CoarseSim, "command", lambda self, lines: "")
     for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.32",
                        "SIGNOFF_VDDD": "1.32"}.items():
